@@ -1,0 +1,73 @@
+# ----------------------------------------------------------------------------
+# Makefile : netlists, logic model, tests and sign-off of Lipod
+# ----------------------------------------------------------------------------
+
+PDK_ROOT ?= /opt/pdk
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+CELLS    := lipod_ring lipod_trim lipod_header lipod_beat
+NETLISTS := $(CELLS:%=build/xschem/%.spice)
+COSIM    := build/cosim/lipod_count_cosim.so
+CONFIGS  := $(wildcard signoff/*.toml)
+CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
+
+.PHONY: all netlists cosim test test-tcl test-rtl logic-reset signoff pending clean
+
+all: netlists cosim
+
+# ----------------------------------------------------------------------------
+# Leaf cell netlists
+# ----------------------------------------------------------------------------
+# xschem exits 1 with no netlist where HOME has no .xschem folder, and runs
+# started together can cut a netlist short unless undo is kept in memory.
+
+netlists: $(NETLISTS)
+
+build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym)
+	@mkdir -p build/xschem $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' \
+	    -o build/xschem -N $*.spice $<
+	@grep -q '^\*\*\.ends' $@ || { echo "netlist $@ is cut short"; rm -f $@; exit 1; }
+
+# ----------------------------------------------------------------------------
+# Count logic for d_cosim
+# ----------------------------------------------------------------------------
+
+cosim: $(COSIM)
+
+$(COSIM): rtl/lipod_count.sv sim/lipod_count_cosim.v
+	@rm -rf build/cosim && mkdir -p build/cosim
+	cd build/cosim && ngspice vlnggen -- -Wall ../../sim/lipod_count_cosim.v ../../rtl/lipod_count.sv
+	@test -s $@
+
+# ----------------------------------------------------------------------------
+# Tests
+# ----------------------------------------------------------------------------
+
+test: all test-tcl test-rtl signoff
+
+test-tcl:
+	tclsh tests/all.tcl
+
+test-rtl:
+	@mkdir -p build/rtl
+	iverilog -g2012 -Wall -o build/rtl/lipod_count_tb.vvp rtl/lipod_count.sv tb/lipod_count_tb.sv
+	vvp -n build/rtl/lipod_count_tb.vvp | tee build/rtl/lipod_count_tb.log
+	@grep -q ' 0 failed' build/rtl/lipod_count_tb.log
+
+logic-reset:
+	@mkdir -p build/rtl
+	@iverilog -g2012 -o build/rtl/lipod_count_reset_tb.vvp rtl/lipod_count.sv tb/lipod_count_reset_tb.sv
+	@vvp -n build/rtl/lipod_count_reset_tb.vvp
+
+# ----------------------------------------------------------------------------
+# Sign-off
+# ----------------------------------------------------------------------------
+# Only SIGNOFF PASS is signed off. OPEN passes here while every failing item
+# stands in signoff/pending.
+
+signoff: all
+	@echo "signoff/pending:"; sed 's/^/  /' signoff/pending
+	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+
+clean:
+	rm -rf build

@@ -1,0 +1,14 @@
+Stress skew short of 2.5 % with a 10 fF MIM
+===========================================
+
+A 10 fF cap_mim_m3_1 (W = L = 2.09 um) on the stress ring's tap gave a
+code-0 gap of 2.26 % at tt instead of 2.5 %. The ring's effective
+capacitance is about 440 fF rather than 400 fF, because the device and
+wire loads add about a quarter to each 44 fF MIM and the trim bank adds
+its fixed junction load on tap.
+
+The skew MIM in the testbench is now 11 fF (W = L = 2.2 um), which gives a
+gap of 2.47 % at tt, 2.64 to 2.70 % at ss and 2.25 to 2.31 % at ff. The
+same size must be used for the skew MIM in the assembled core.
+
+Shown by the first tt run of bench/blk_ring.sp (1.8 V, 27 C).

@@ -1,0 +1,84 @@
+# ----------------------------------------------------------------------------
+# core.tcl : ring periods of the core and detector
+# ----------------------------------------------------------------------------
+
+lappend auto_path [file dirname [file dirname [file normalize [info script]]]]
+package require lipod
+
+set mode [lindex $argv 0]
+if {$mode ni {ring zero_shift trim}} {
+    error "usage: core.tcl ring|zero_shift|trim"
+}
+set corner [lipod::bench::corner]
+set vdd    [dict get $corner vdd]
+set root   $lipod::bench::root
+
+# ----------------------------------------------------------------------------
+# Run
+# ----------------------------------------------------------------------------
+# The rings start from power-down and are measured over 40 ns after 25 ns
+# of settling.
+
+set t_meas 5e-9
+set from   [expr {$t_meas + 25e-9}]
+set stop   [expr {$from + 40e-9}]
+set deck [lipod::bench::write_deck "lipod $mode" [dict create \
+    <STRESS> "0 0 1 0" \
+    <MEAS>   "0 0 $t_meas 0 [expr {$t_meas + 0.1e-9}] {vdd}"]]
+lipod::bench::open_session $deck
+lipod::bench::command "save v(xdut.ref_out) v(xdut.str_out)"
+
+switch -- $mode {
+    ring {
+        lipod::bench::set_code 31 $vdd
+        set slow [lipod::bench::ring_count $stop $from $vdd]
+        lipod::bench::set_code 0 $vdd
+        set fast [lipod::bench::ring_count $stop $from $vdd]
+        lipod::bench::close_session
+
+        lipod::bench::figure f_ref_min_mhz [expr {1e-6 / [dict get $slow period_ref]}]
+        lipod::bench::figure f_ref_max_mhz [expr {1e-6 / [dict get $fast period_ref]}]
+        set process [dict get $corner process]
+        set channel [open [file join $root spice lipod_timing.spice] r]
+        set text [read $channel]
+        close $channel
+        if {[regexp -line "^\\.param\\s+t_timed_$process\\s*=\\s*(\\S+)n\\s*$" $text -> timed]} {
+            set margin [expr {([dict get $fast period_ref] / ($timed * 1e-9) - 1.0) * 100.0}]
+            lipod::bench::figure period_margin_pct $margin
+        }
+    }
+    zero_shift {
+        set trim [lipod::bench::trim $stop $from]
+        set here [lipod::bench::ring_count $stop $from $vdd]
+        lipod::bench::close_session
+        set typical [dict get $trim n]
+        lipod::bench::figure trim_code  [dict get $trim code]
+        lipod::bench::figure n_typical  $typical
+        lipod::bench::figure n_corner   [dict get $here n]
+        lipod::bench::figure n_dev_pct  [expr {abs([dict get $here n] / $typical - 1.0) * 100.0}]
+    }
+    trim {
+        # One reference-ring device's delvto is printed before and after the
+        # search, to show that the mismatch sample holds across codes.
+        set channel [open [dict get $corner netlist] r]
+        set cells [lipod::read_netlist [read $channel]]
+        close $channel
+        set probe [lindex [lipod::kit_devices $cells lipod_ring xdut.xcore.xring_ref] 0]
+        set parameter [lipod::inner_parameter $probe]
+        lipod::bench::command "let probe_before = $parameter"
+        set trim [lipod::bench::trim $stop $from 0]
+        lipod::bench::command "let probe_after = $parameter"
+        set output [lipod::bench::command "print probe_before probe_after"]
+        set values [lipod::figures $output {probe_before probe_after}]
+        set before [dict get $values probe_before]
+        set after  [dict get $values probe_after]
+        lipod::bench::close_session
+        lipod::bench::figure trim_code    [dict get $trim code]
+        lipod::bench::figure trim_runs    [dict get $trim runs]
+        lipod::bench::figure delvto_mv    [expr {$before * 1e3}]
+        lipod::bench::figure sample_drift_mv [expr {abs($after - $before) * 1e3}]
+        # A sample whose trim falls short prints the count at code 31, or a
+        # negative count where the reference is trimmed past the stress ring.
+        lipod::bench::figure n1 [expr {1.0 / [dict get $trim gap]}]
+    }
+}

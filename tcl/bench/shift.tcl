@@ -1,0 +1,113 @@
+# ----------------------------------------------------------------------------
+# shift.tcl : counts before and after aging the stress ring
+# ----------------------------------------------------------------------------
+
+lappend auto_path [file dirname [file dirname [file normalize [info script]]]]
+package require lipod
+
+set corner [lipod::bench::corner]
+set vdd    [dict get $corner vdd]
+set target [expr {[lipod::bench::parameter shift_pct] / 100.0}]
+
+# ----------------------------------------------------------------------------
+# Deck and stress-ring devices
+# ----------------------------------------------------------------------------
+
+set t_stress 2e-9
+set t_meas   15e-9
+set settle   25e-9
+set deck [lipod::bench::write_deck "lipod shift" [dict create \
+    <STRESS> "0 0 $t_stress 0 [expr {$t_stress + 0.1e-9}] {vdd} $t_meas {vdd} [expr {$t_meas + 0.1e-9}] 0" \
+    <MEAS>   "0 0 $t_meas 0 [expr {$t_meas + 0.1e-9}] {vdd}"]]
+
+set channel [open [dict get $corner netlist] r]
+set cells [lipod::read_netlist [read $channel]]
+close $channel
+set devices [lipod::kit_devices $cells lipod_ring xdut.xcore.xring_str]
+
+lipod::bench::open_session $deck
+lipod::bench::command "save v(xdut.ref_out) v(xdut.str_out) v(done) v(ovf) v(n0) v(n1) v(n2) v(n3) v(n4) v(n5) v(n6) v(n7)"
+foreach line [lipod::aging_save $devices] { lipod::bench::command $line }
+
+proc age {shift} {
+    foreach line [lipod::aging_lines $::devices $shift] { lipod::bench::command $line }
+}
+
+proc measure {text name} {
+    return [dict get [lipod::figures [lipod::bench::command "meas tran $name $text"] $name] $name]
+}
+
+# ----------------------------------------------------------------------------
+# Trim and aging step
+# ----------------------------------------------------------------------------
+# The threshold shift for the wanted frequency drop is found on short runs:
+# a 20 mV probe gives the slope, and one secant step corrects the bend.
+
+set short_stop [expr {$t_meas + $settle + 40e-9}]
+set short_from [expr {$t_meas + $settle}]
+set trim [lipod::bench::trim $short_stop $short_from]
+
+proc drop {shift} {
+    age $shift
+    set run [lipod::bench::ring_count $::short_stop $::short_from $::vdd]
+    return [expr {1.0 - $::fresh_period / [dict get $run period_stress]}]
+}
+
+age 0
+set fresh [lipod::bench::ring_count $short_stop $short_from $vdd]
+set fresh_period [dict get $fresh period_stress]
+set probe_shift 0.02
+set probe_drop [drop $probe_shift]
+if {$probe_drop <= 0} {
+    error "lipod: a 20 mV shift did not slow the stress ring"
+}
+set shift [expr {$probe_shift * $target / $probe_drop}]
+set first_drop [drop $shift]
+set shift [expr {$probe_shift + ($shift - $probe_shift) * ($target - $probe_drop) / ($first_drop - $probe_drop)}]
+
+# The unshifted values written back must give the fresh period again.
+age 0
+set restored [lipod::bench::ring_count $short_stop $short_from $vdd]
+set restore_ppm [expr {abs([dict get $restored period_stress] / $fresh_period - 1.0) * 1e6}]
+
+# ----------------------------------------------------------------------------
+# Two whole runs
+# ----------------------------------------------------------------------------
+# ngspice takes a changed delvto only at the start of an analysis, so N1 and
+# N2 are two transients and the logic starts afresh in each.
+
+proc whole_run {} {
+    set stop [expr {$::t_meas + 2.3 * [dict get $::fresh n] * [dict get $::fresh period_ref] + 60e-9}]
+    set run [lipod::bench::ring_count $stop $::short_from $::vdd]
+    set t_done [measure "when v(done)=[expr {$::vdd / 2}] rise=1" t_done]
+    set count 0
+    for {set bit 7} {$bit >= 0} {incr bit -1} {
+        set level [measure "find v(n$bit) at=[expr {$t_done + 1e-9}]" bit$bit]
+        set count [expr {2 * $count + ($level > $::vdd / 2)}]
+    }
+    if {[measure "find v(ovf) at=[expr {$t_done + 1e-9}]" flag_ovf] > $::vdd / 2} {
+        error "lipod: the count overflowed"
+    }
+    return [dict merge $run [dict create count $count]]
+}
+
+age 0
+set before [whole_run]
+age $shift
+set after [whole_run]
+lipod::bench::close_session
+
+set n1 [dict get $before count]
+set n2 [dict get $after count]
+set measured [expr {[dict get $before period_stress] / [dict get $after period_stress] - 1.0}]
+set derived  [lipod::shift $n1 $n2]
+
+lipod::bench::figure trim_code     [dict get $trim code]
+lipod::bench::figure shift_mv      [expr {$shift * 1e3}]
+lipod::bench::figure restore_ppm   $restore_ppm
+lipod::bench::figure n1            $n1
+lipod::bench::figure n2            $n2
+lipod::bench::figure measured_pct  [expr {$measured * 100.0}]
+lipod::bench::figure derived_pct   [expr {$derived * 100.0}]
+lipod::bench::figure n_drop        [expr {$n1 - $n2}]
+lipod::bench::figure error_pts     [expr {abs($derived - $measured) * 100.0}]

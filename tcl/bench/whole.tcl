@@ -1,0 +1,121 @@
+# ----------------------------------------------------------------------------
+# whole.tcl : whole-circuit measurement with the count logic
+# ----------------------------------------------------------------------------
+
+lappend auto_path [file dirname [file dirname [file normalize [info script]]]]
+package require lipod
+
+set mode [lindex $argv 0]
+if {$mode ni {function meas_time power powerdown}} {
+    error "usage: whole.tcl function|meas_time|power|powerdown"
+}
+set corner [lipod::bench::corner]
+set vdd    [dict get $corner vdd]
+
+# ----------------------------------------------------------------------------
+# Sequence
+# ----------------------------------------------------------------------------
+# Stress mode first, so the measurement starts as it does in the field:
+# leaving stress mode with the reference rail clamped.
+
+set t_stress 2e-9
+set t_meas   15e-9
+set settle   25e-9
+set fields [dict create \
+    <STRESS> "0 0 $t_stress 0 [expr {$t_stress + 0.1e-9}] {vdd} $t_meas {vdd} [expr {$t_meas + 0.1e-9}] 0" \
+    <MEAS>   "0 0 $t_meas 0 [expr {$t_meas + 0.1e-9}] {vdd}"]
+if {$mode eq "powerdown"} {
+    set t_off 60e-9
+    dict set fields <MEAS> "0 0 $t_meas 0 [expr {$t_meas + 0.1e-9}] {vdd} $t_off {vdd} [expr {$t_off + 0.1e-9}] 0"
+}
+set deck [lipod::bench::write_deck "lipod $mode" $fields]
+
+lipod::bench::open_session $deck
+lipod::bench::command "save v(xdut.ref_out) v(xdut.str_out) v(xdut.xcore.vring_ref) v(done) v(ovf) v(n0) v(n1) v(n2) v(n3) v(n4) v(n5) v(n6) v(n7) i(vvdd) i(vvstress)"
+
+proc measure {text name} {
+    return [dict get [lipod::figures [lipod::bench::command "meas tran $name $text"] $name] $name]
+}
+
+# ----------------------------------------------------------------------------
+# Power-down
+# ----------------------------------------------------------------------------
+# Both rails after the rings have stopped, averaged over the last 50 ns.
+
+if {$mode eq "powerdown"} {
+    set stop [expr {$t_off + 200e-9}]
+    lipod::bench::command "tran 20p $stop"
+    set from [expr {$stop - 50e-9}]
+    set i_vdd     [measure "avg i(vvdd) from=$from to=$stop" i_vdd]
+    set i_vstress [measure "avg i(vvstress) from=$from to=$stop" i_vstress]
+    lipod::bench::close_session
+    lipod::bench::figure i_vdd_ua     [expr {-$i_vdd * 1e6}]
+    lipod::bench::figure i_vstress_ua [expr {-$i_vstress * 1e6}]
+    lipod::bench::figure i_off_ua     [expr {abs($i_vdd) * 1e6 + abs($i_vstress) * 1e6}]
+    exit 0
+}
+
+# ----------------------------------------------------------------------------
+# Trim and whole run
+# ----------------------------------------------------------------------------
+# The run lasts a full wait and one beat at the trimmed count, with half as
+# much again for the corner.
+
+set trim  [lipod::bench::trim [expr {$t_meas + $settle + 40e-9}] [expr {$t_meas + $settle}]]
+set probe [lipod::bench::ring_count [expr {$t_meas + $settle + 40e-9}] [expr {$t_meas + $settle}] $vdd]
+set stop  [expr {$t_meas + 2.3 * [dict get $probe n] * [dict get $probe period_ref] + 60e-9}]
+set run   [lipod::bench::ring_count $stop [expr {$t_meas + $settle}] $vdd]
+
+set t_done [measure "when v(done)=[expr {$vdd / 2}] rise=1" t_done]
+set count 0
+for {set bit 7} {$bit >= 0} {incr bit -1} {
+    set level [measure "find v(n$bit) at=[expr {$t_done + 1e-9}]" bit$bit]
+    set count [expr {2 * $count + ($level > $vdd / 2)}]
+}
+set overflow [expr {[measure "find v(ovf) at=[expr {$t_done + 1e-9}]" flag_ovf] > $vdd / 2}]
+set rail_ref [measure "max v(xdut.xcore.vring_ref) from=[expr {$t_meas - 10e-9}] to=$t_meas" rail_ref]
+set p_from [expr {$t_meas + $settle}]
+set i_vdd     [measure "avg i(vvdd) from=$p_from to=$t_done" i_vdd]
+set i_vstress [measure "avg i(vvstress) from=$p_from to=$t_done" i_vstress]
+lipod::bench::close_session
+
+if {$overflow} {
+    error "lipod: the count overflowed (n $count)"
+}
+
+# ----------------------------------------------------------------------------
+# Ring-period count and start-up
+# ----------------------------------------------------------------------------
+
+set edges_ref [lipod::bench::_after [dict get $run edges_ref] $p_from]
+set edges_str [lipod::bench::_after [dict get $run edges_stress] $p_from]
+set period_ref [lipod::mean_period $edges_ref]
+set n_periods [lipod::count_from_periods $period_ref [lipod::mean_period $edges_str]]
+
+set fourth_ref [lindex [lipod::bench::_after [dict get $run edges_ref] $t_meas] 3]
+set fourth_str [lindex [lipod::bench::_after [dict get $run edges_stress] $t_meas] 3]
+if {$fourth_ref eq "" || $fourth_str eq ""} {
+    error "lipod: a ring made fewer than four swings after meas"
+}
+
+lipod::bench::figure trim_code [dict get $trim code]
+lipod::bench::figure n_counted $count
+lipod::bench::figure n_periods $n_periods
+lipod::bench::figure f_ref_mhz [expr {1e-6 / $period_ref}]
+
+switch -- $mode {
+    function {
+        lipod::bench::figure count_error [expr {abs($count - $n_periods)}]
+        lipod::bench::figure startup_ns  [expr {(max($fourth_ref, $fourth_str) - $t_meas) * 1e9}]
+    }
+    meas_time {
+        lipod::bench::figure ref_rail_mv [expr {$rail_ref * 1e3}]
+        lipod::bench::figure t_valid_us  [expr {($t_done - $t_meas) * 1e6}]
+    }
+    power {
+        set vstress [dict get $corner vstress]
+        lipod::bench::figure p_vdd_mw     [expr {-$i_vdd * $vdd * 1e3}]
+        lipod::bench::figure p_vstress_mw [expr {-$i_vstress * $vstress * 1e3}]
+        lipod::bench::figure p_measure_mw [expr {(abs($i_vdd) * $vdd + abs($i_vstress) * $vstress) * 1e3}]
+    }
+}

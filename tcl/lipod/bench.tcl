@@ -1,0 +1,225 @@
+# ----------------------------------------------------------------------------
+# bench.tcl : whole-circuit runs in one ngspice session
+# ----------------------------------------------------------------------------
+
+namespace eval ::lipod::bench {
+    variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
+    variable channel {}
+    variable corner {}
+}
+
+# ----------------------------------------------------------------------------
+# Corner from signoff
+# ----------------------------------------------------------------------------
+
+proc ::lipod::bench::corner {} {
+    variable corner
+    set corner [dict create]
+    foreach {key name} {header SIGNOFF_HEADER netlist SIGNOFF_NETLIST dir SIGNOFF_DIR
+                        vdd SIGNOFF_VDD temp SIGNOFF_TEMP vstress SIGNOFF_VSTRESS
+                        process SIGNOFF_PROCESS name SIGNOFF_CORNER} {
+        if {![info exists ::env($name)] || $::env($name) eq ""} {
+            error "lipod: $name is not set" {} {LIPOD ENV}
+        }
+        dict set corner $key $::env($name)
+    }
+    foreach key {header netlist} {
+        if {![file readable [dict get $corner $key]]} {
+            error "lipod: [dict get $corner $key] cannot be read" {} {LIPOD ENV}
+        }
+    }
+    return $corner
+}
+
+proc ::lipod::bench::parameter {name {default {}}} {
+    set variable SIGNOFF_[string toupper $name]
+    if {[info exists ::env($variable)] && $::env($variable) ne ""} {
+        return $::env($variable)
+    }
+    if {$default eq {}} {
+        error "lipod: $variable is not set" {} {LIPOD ENV}
+    }
+    return $default
+}
+
+# ----------------------------------------------------------------------------
+# Deck
+# ----------------------------------------------------------------------------
+# The fixture's fields are filled in and the SPICE levels above the leaf
+# cells are included after signoff's netlist of the leaf cells.
+
+proc ::lipod::bench::write_deck {title fields {fixture bench/whole.cir}} {
+    variable root
+    variable corner
+    set dir [dict get $corner dir]
+    set path [file join $root $fixture]
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    dict set fields <COSIM> [file join $root build cosim lipod_count_cosim.so]
+    set text [string map $fields $text]
+    if {[regexp {<[A-Z_]+>} $text field]} {
+        error "lipod: field $field of $fixture is not filled in" {} {LIPOD DECK}
+    }
+
+    set deck [file join $dir lipod.sp]
+    set out [open $deck w]
+    puts $out "* $title"
+    puts $out ".include [dict get $corner header]"
+    puts $out ".include [dict get $corner netlist]"
+    puts $out ".include [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd spice sky130_fd_sc_hd.spice]"
+    foreach level {lipod_core lipod_top} {
+        puts $out ".include [file join $root spice $level.spice]"
+    }
+    puts $out $text
+    puts $out ".end"
+    close $out
+
+    set init [open [file join $dir .spiceinit] w]
+    puts $init "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\nset norefvalue\nset numdgt=10"
+    close $init
+    return $deck
+}
+
+# ----------------------------------------------------------------------------
+# Session
+# ----------------------------------------------------------------------------
+# ngspice runs in pipe mode, so one process (one mismatch sample) serves the
+# trim search and the measurement. Each command is followed by an echo of a
+# marker that ends its output.
+
+proc ::lipod::bench::open_session {deck} {
+    variable channel
+    variable corner
+    set ngspice [auto_execok ngspice]
+    if {$ngspice eq ""} {
+        error "lipod: ngspice is not on PATH" {} {LIPOD TOOL}
+    }
+    set here [pwd]
+    cd [dict get $corner dir]
+    set channel [open "|$ngspice -p [file tail $deck] 2>@1" r+]
+    cd $here
+    fconfigure $channel -buffering line
+    command "set num_threads=1"
+    return $channel
+}
+
+proc ::lipod::bench::command {text} {
+    variable channel
+    variable corner
+    set log [open [file join [dict get $corner dir] session.log] a]
+    puts $channel $text
+    puts $channel "echo @@lipod-end@@"
+    set output {}
+    while {1} {
+        if {[gets $channel line] < 0} {
+            close $log
+            error "lipod: ngspice ended during '$text'" {} {LIPOD RUN}
+        }
+        if {[string trim $line] eq "@@lipod-end@@"} break
+        puts $log $line
+        lappend output $line
+        if {[regexp -nocase {^\s*(error|fatal)\b|singular matrix|timestep too small|doAnalyses: TRAN} $line]} {
+            close $log
+            error "lipod: ngspice reported '$line' during '$text'" {} {LIPOD RUN}
+        }
+    }
+    close $log
+    return [join $output \n]
+}
+
+proc ::lipod::bench::close_session {} {
+    variable channel
+    if {$channel ne {}} {
+        puts $channel quit
+        catch {close $channel}
+        set channel {}
+    }
+}
+
+# ----------------------------------------------------------------------------
+# Conditions
+# ----------------------------------------------------------------------------
+
+proc ::lipod::bench::conditions {vdd temp} {
+    command "option temp=$temp"
+    command "alter vvdd dc=$vdd"
+    command "alter vvlogic dc=$vdd"
+}
+
+proc ::lipod::bench::set_code {code vdd} {
+    if {![string is integer -strict $code] || $code < 0 || $code > 31} {
+        error "lipod: trim code '$code' is not 0 to 31" {} {LIPOD ARGS}
+    }
+    for {set bit 0} {$bit < 5} {incr bit} {
+        set level [expr {($code >> $bit) & 1 ? $vdd : 0}]
+        command "alter vt$bit dc=$level"
+    }
+}
+
+# ----------------------------------------------------------------------------
+# Ring count from periods
+# ----------------------------------------------------------------------------
+# Runs one transient to stop and takes both ring periods between from and
+# stop, at half the supply, from the rings' first buffer outputs.
+
+proc ::lipod::bench::ring_count {stop from vdd {step 20p}} {
+    variable corner
+    command "tran $step $stop"
+    set file [file join [dict get $corner dir] rings.txt]
+    command "wrdata $file v(xdut.ref_out) v(xdut.str_out)"
+    lassign [::lipod::read_wave $file 1] times reference
+    lassign [::lipod::read_wave $file 3] times stress
+    set level [expr {$vdd / 2.0}]
+    set edges_ref [::lipod::crossings $times $reference $level rise]
+    set edges_str [::lipod::crossings $times $stress $level rise]
+    set period_ref [::lipod::mean_period [_after $edges_ref $from]]
+    set period_str [::lipod::mean_period [_after $edges_str $from]]
+    set result [dict create period_ref $period_ref period_stress $period_str \
+                    gap [expr {1.0 - $period_ref / $period_str}] \
+                    edges_ref $edges_ref edges_stress $edges_str]
+    if {$period_str > $period_ref} {
+        dict set result n [::lipod::count_from_periods $period_ref $period_str]
+    }
+    return $result
+}
+
+proc ::lipod::bench::_after {edges from} {
+    set kept {}
+    foreach edge $edges {
+        if {$edge >= $from} { lappend kept $edge }
+    }
+    return $kept
+}
+
+# ----------------------------------------------------------------------------
+# Trim
+# ----------------------------------------------------------------------------
+# The search runs at 1.8 V and 27 C on this corner's process and sample, and
+# the corner's own supply and temperature are set back afterwards.
+
+proc ::lipod::bench::trim {stop from {must_reach 1}} {
+    variable corner
+    conditions 1.8 27
+    set found [::lipod::trim_search [list apply {{stop from code} {
+        ::lipod::bench::set_code $code 1.8
+        dict get [::lipod::bench::ring_count $stop $from 1.8] gap
+    }} $stop $from]]
+    if {$must_reach && ![dict get $found reached]} {
+        error "lipod: trim reached no count of 90 (code [dict get $found code], gap [dict get $found gap])" {} {LIPOD TRIM}
+    }
+    conditions [dict get $corner vdd] [dict get $corner temp]
+    set_code [dict get $found code] [dict get $corner vdd]
+    return $found
+}
+
+# ----------------------------------------------------------------------------
+# Figures
+# ----------------------------------------------------------------------------
+
+proc ::lipod::bench::figure {name value} {
+    if {![string is double -strict $value]} {
+        error "lipod: figure $name is '$value'" {} {LIPOD RUN}
+    }
+    puts [format "%s = %.6g" $name $value]
+}

@@ -1,0 +1,127 @@
+# ----------------------------------------------------------------------------
+# measure.tcl : ring periods and beat counts from waveforms
+# ----------------------------------------------------------------------------
+
+namespace eval ::lipod {
+    namespace export read_wave crossings mean_period count_from_periods worst
+}
+
+# ----------------------------------------------------------------------------
+# Waveform file
+# ----------------------------------------------------------------------------
+# ngspice wrdata writes a time column before every vector. Columns of the
+# first vector are returned as two lists.
+
+proc ::lipod::read_wave {path {column 1}} {
+    if {![file readable $path]} {
+        error "lipod: no waveform file $path" {} {LIPOD WAVE}
+    }
+    set channel [open $path r]
+    set times {}
+    set values {}
+    set line_number 0
+    while {[gets $channel line] >= 0} {
+        incr line_number
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] == 0} continue
+        if {[llength $fields] <= $column} {
+            close $channel
+            error "lipod: $path line $line_number has [llength $fields] columns" {} {LIPOD WAVE}
+        }
+        set time  [lindex $fields 0]
+        set value [lindex $fields $column]
+        if {![string is double -strict $time] || ![string is double -strict $value]} {
+            close $channel
+            error "lipod: $path line $line_number is not numeric" {} {LIPOD WAVE}
+        }
+        lappend times $time
+        lappend values $value
+    }
+    close $channel
+    if {[llength $times] < 2} {
+        error "lipod: $path holds no waveform" {} {LIPOD WAVE}
+    }
+    return [list $times $values]
+}
+
+# ----------------------------------------------------------------------------
+# Crossings
+# ----------------------------------------------------------------------------
+# Times where the signal passes level in the given direction (rise or fall),
+# interpolated between samples.
+
+proc ::lipod::crossings {times values level {direction rise}} {
+    if {$direction ni {rise fall}} {
+        error "lipod: direction must be rise or fall, not $direction" {} {LIPOD ARGS}
+    }
+    if {[llength $times] != [llength $values]} {
+        error "lipod: [llength $times] times against [llength $values] values" {} {LIPOD ARGS}
+    }
+    set found {}
+    set last_time  [lindex $times 0]
+    set last_value [lindex $values 0]
+    foreach time [lrange $times 1 end] value [lrange $values 1 end] {
+        set up   [expr {$last_value < $level && $value >= $level}]
+        set down [expr {$last_value > $level && $value <= $level}]
+        if {($direction eq "rise" && $up) || ($direction eq "fall" && $down)} {
+            set fraction [expr {($level - $last_value) / ($value - $last_value)}]
+            lappend found [expr {$last_time + $fraction * ($time - $last_time)}]
+        }
+        set last_time  $time
+        set last_value $value
+    }
+    return $found
+}
+
+# ----------------------------------------------------------------------------
+# Mean period
+# ----------------------------------------------------------------------------
+# Mean period over every whole cycle after skip crossings, which drops the
+# start-up cycles.
+
+proc ::lipod::mean_period {edges {skip 0}} {
+    set used [lrange $edges $skip end]
+    set cycles [expr {[llength $used] - 1}]
+    if {$cycles < 2} {
+        error "lipod: [llength $edges] edges leave too few cycles after skipping $skip" {} {LIPOD WAVE}
+    }
+    return [expr {([lindex $used end] - [lindex $used 0]) / $cycles}]
+}
+
+# ----------------------------------------------------------------------------
+# Count from periods
+# ----------------------------------------------------------------------------
+# N = f_ref / (f_ref - f_stress), written in periods.
+
+proc ::lipod::count_from_periods {period_ref period_stress} {
+    foreach value [list $period_ref $period_stress] {
+        if {![string is double -strict $value] || $value <= 0} {
+            error "lipod: period '$value' is not a positive number" {} {LIPOD ARGS}
+        }
+    }
+    if {$period_stress <= $period_ref} {
+        error "lipod: stress period $period_stress is not longer than reference period $period_ref" {} {LIPOD GAP}
+    }
+    return [expr {$period_stress / ($period_stress - $period_ref)}]
+}
+
+# ----------------------------------------------------------------------------
+# Worst case
+# ----------------------------------------------------------------------------
+# The value furthest from zero, with its sign.
+
+proc ::lipod::worst {values} {
+    if {[llength $values] == 0} {
+        error "lipod: no values to pick a worst from" {} {LIPOD ARGS}
+    }
+    set pick [lindex $values 0]
+    foreach value $values {
+        if {![string is double -strict $value]} {
+            error "lipod: value '$value' is not a number" {} {LIPOD ARGS}
+        }
+        if {abs($value) > abs($pick)} {
+            set pick $value
+        }
+    }
+    return $pick
+}

@@ -1,0 +1,10 @@
+# ----------------------------------------------------------------------------
+# pkgIndex.tcl : package index of the lipod Tcl package
+# ----------------------------------------------------------------------------
+
+package ifneeded lipod 1.0 [list apply {{dir} {
+    foreach file {convert.tcl measure.tcl trim.tcl aging.tcl spice.tcl bench.tcl} {
+        source [file join $dir $file]
+    }
+    package provide lipod 1.0
+}} $dir]

@@ -1,0 +1,98 @@
+# ----------------------------------------------------------------------------
+# measure.test : crossings, periods and counts
+# ----------------------------------------------------------------------------
+
+package require tcltest 2
+namespace import ::tcltest::*
+lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] tcl]
+package require lipod
+
+# Sine about 0.9 V, 40 samples a cycle
+proc sine {period cycles {phase 0.0}} {
+    set times {}
+    set values {}
+    set step [expr {$period / 40.0}]
+    for {set i 0} {$i <= 40 * $cycles} {incr i} {
+        set time [expr {$i * $step}]
+        lappend times $time
+        lappend values [expr {0.9 + 0.9 * sin(2 * acos(-1) * $time / $period + $phase)}]
+    }
+    return [list $times $values]
+}
+
+customMatch near {apply {{expected actual} {expr {abs($actual - $expected) <= 1e-3 * abs($expected)}}}}
+
+test crossings-2 {rising and falling crossings are half a period apart} -body {
+    lassign [sine 2.5e-9 6 [expr {-acos(-1) / 2}]] times values
+    set rise [lindex [lipod::crossings $times $values 0.9 rise] 0]
+    set fall [lindex [lipod::crossings $times $values 0.9 fall] 0]
+    expr {$fall - $rise}
+} -match near -result 1.25e-9
+
+test crossings-3 {a sine rising at zero first falls at half a period} -body {
+    lassign [sine 2.5e-9 3] times values
+    lindex [lipod::crossings $times $values 0.9 fall] 0
+} -match near -result 1.25e-9
+
+test crossings-4 {unknown direction fails} -body {
+    lipod::crossings {0 1} {0 1} 0.5 up
+} -returnCodes error -match glob -result {*rise or fall*}
+
+test crossings-5 {lists of unequal length fail} -body {
+    lipod::crossings {0 1 2} {0 1} 0.5
+} -returnCodes error -match glob -result {*times against*}
+
+test period-1 {mean period of a 2.5 ns sine} -body {
+    lassign [sine 2.5e-9 12] times values
+    lipod::mean_period [lipod::crossings $times $values 0.9 rise] 2
+} -match near -result 2.5e-9
+
+test period-2 {too few edges fail} -body {
+    lipod::mean_period {1e-9 3.5e-9 6e-9} 1
+} -returnCodes error -match glob -result {*too few cycles*}
+
+test count-1 {a 1 % longer stress period gives 101} -body {
+    lipod::count_from_periods 2.5e-9 2.525e-9
+} -match near -result 101.0
+
+test count-2 {swapped periods fail} -body {
+    lipod::count_from_periods 2.525e-9 2.5e-9
+} -returnCodes error -match glob -result {*not longer*}
+
+test count-3 {a garbled period fails} -body {
+    lipod::count_from_periods 2.5e-9 abc
+} -returnCodes error -match glob -result {*not a positive number*}
+
+test worst-1 {worst keeps its sign in either order} -body {
+    list [lipod::worst {0.02 -0.05 0.03}] [lipod::worst {0.03 -0.05 0.02}] [lipod::worst {-0.01 0.04}] [lipod::worst {0.04 -0.01}]
+} -result {-0.05 -0.05 0.04 0.04}
+
+test worst-2 {no values fail} -body {
+    lipod::worst {}
+} -returnCodes error -match glob -result {*no values*}
+
+test worst-3 {a garbled value fails} -body {
+    lipod::worst {0.1 x}
+} -returnCodes error -match glob -result {*not a number*}
+
+test wave-1 {a wrdata file is read back} -setup {
+    set path [makeFile "0 0.0\n1e-10 0.9\n2e-10 1.8\n" wave.txt]
+} -body {
+    lipod::read_wave $path
+} -cleanup {
+    removeFile wave.txt
+} -result {{0 1e-10 2e-10} {0.0 0.9 1.8}}
+
+test wave-2 {a missing file fails} -body {
+    lipod::read_wave /nonexistent/lipod/wave.txt
+} -returnCodes error -match glob -result {*no waveform file*}
+
+test wave-3 {a garbled line fails} -setup {
+    set path [makeFile "0 0.0\n1e-10 nan-ish\n" garbled.txt]
+} -body {
+    lipod::read_wave $path
+} -cleanup {
+    removeFile garbled.txt
+} -returnCodes error -match glob -result {*not numeric*}
+
+cleanupTests

@@ -1,0 +1,61 @@
+# ----------------------------------------------------------------------------
+# trim.test : predictive trim search
+# ----------------------------------------------------------------------------
+
+package require tcltest 2
+namespace import ::tcltest::*
+lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] tcl]
+package require lipod
+
+# Ring gap falling by step per code from gap0, with an optional bend
+proc gap {gap0 step {bend 0.0} code} {
+    expr {$gap0 - $step * $code * (1.0 + $bend * $code)}
+}
+
+test predict-1 {straight line gives the exact first code} -body {
+    lipod::trim_predict [gap 0.025 0.0012 0.0 0] [gap 0.025 0.0012 0.0 31] 90
+} -result 12
+
+test predict-2 {a negative gap at the far end is fine} -body {
+    expr {[gap 0.025 0.0012 0.0 31] < 0}
+} -result 1
+
+test predict-3 {ends given in the wrong order fail} -body {
+    lipod::trim_predict -0.01 0.02 90
+} -returnCodes error -match glob -result {*does not close*}
+
+test predict-4 {a garbled gap fails} -body {
+    lipod::trim_predict x 0.01 90
+} -returnCodes error -match glob -result {*not a number*}
+
+test search-1 {first code at or above 90 found in four runs} -body {
+    set found [lipod::trim_search {gap 0.025 0.0012 0.0}]
+    list [dict get $found code] [dict get $found runs] [dict get $found reached] \
+        [expr {1.0 / [gap 0.025 0.0012 0.0 12] >= 90}] [expr {1.0 / [gap 0.025 0.0012 0.0 11] < 90}]
+} -result {12 4 1 1 1}
+
+test search-2 {a bent trim law is walked to the right code} -body {
+    set found [lipod::trim_search {gap 0.025 0.0006 0.02}]
+    set code [dict get $found code]
+    list [expr {[gap 0.025 0.0006 0.02 $code] <= 1.0 / 90}] [expr {[gap 0.025 0.0006 0.02 [expr {$code - 1}]] > 1.0 / 90}]
+} -result {1 1}
+
+test search-3 {a bend the other way is walked down} -body {
+    set found [lipod::trim_search {gap 0.025 0.0012 -0.012}]
+    set code [dict get $found code]
+    list [expr {[gap 0.025 0.0012 -0.012 $code] <= 1.0 / 90}] [expr {[gap 0.025 0.0012 -0.012 [expr {$code - 1}]] > 1.0 / 90}]
+} -result {1 1}
+
+test search-4 {a ring already above target keeps code 0} -body {
+    dict get [lipod::trim_search {gap 0.010 0.0002 0.0}] code
+} -result 0
+
+test search-5 {a target out of reach is reported} -body {
+    dict get [lipod::trim_search {gap 0.05 0.0001 0.0}] reached
+} -result 0
+
+test search-6 {a failed simulation fails the search} -body {
+    lipod::trim_search {apply {{code} {return garbled}}}
+} -returnCodes error -match glob -result {*gave 'garbled'*}
+
+cleanupTests
