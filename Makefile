@@ -10,7 +10,7 @@ COSIM    := build/cosim/lipod_count_cosim.so
 CONFIGS  := $(wildcard signoff/*.toml)
 CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists cosim test test-tcl test-rtl logic-reset signoff pending clean
+.PHONY: all netlists cosim block odometer test test-tcl test-rtl logic-reset signoff clean
 
 all: netlists cosim
 
@@ -38,6 +38,30 @@ $(COSIM): rtl/lipod_count.sv sim/lipod_count_cosim.v
 	@rm -rf build/cosim && mkdir -p build/cosim
 	cd build/cosim && ngspice vlnggen -- -Wall ../../sim/lipod_count_cosim.v ../../rtl/lipod_count.sv
 	@test -s $@
+
+# ----------------------------------------------------------------------------
+# Block testbenches
+# ----------------------------------------------------------------------------
+# Design-time decks, outside CI: make block BLOCK=ring CORNER=ss
+
+BLOCK  ?= ring
+CORNER ?= tt
+BLOCK_CELLS_ring   := lipod_ring lipod_trim
+BLOCK_CELLS_header := lipod_header
+BLOCK_CELLS_beat   := lipod_beat
+
+block: netlists
+	tclsh tcl/block_deck.tcl bench/blk_$(BLOCK).sp $(CORNER) build/blocks/$(BLOCK)_$(CORNER).sp \
+	    $(BLOCK_CELLS_$(BLOCK):%=build/xschem/%.spice)
+	cd build/blocks && ngspice -b $(BLOCK)_$(CORNER).sp | tee $(BLOCK)_$(CORNER).log
+
+# ----------------------------------------------------------------------------
+# Main job at the typical corner
+# ----------------------------------------------------------------------------
+# Trim, N1, a 1 % aging step on the stress ring, N2 and the conversion.
+
+odometer: all
+	signoff sim signoff/lipod.toml shift --corner tt --at shift_pct=1.0
 
 # ----------------------------------------------------------------------------
 # Tests

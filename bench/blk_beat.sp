@@ -5,12 +5,11 @@
 * ----------------------------------------------------------------------------
 * Models and cell
 * ----------------------------------------------------------------------------
-* The ss and ff cases (1, 2, 5 and 6) run on a copy of this deck with the
-* header swapped.
-.include /tmp/lipod-corners/tt.spice
+* make block BLOCK=beat CORNER=ss adds the models and the cell. The ss and
+* ff cases (1, 2, 5 and 6) need their own corner's models, and the case is
+* picked with ngspice -D case=N.
 
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-.include /tmp/lipod-beat/cell/lipod_beat.spice
 
 * ----------------------------------------------------------------------------
 * Supplies

@@ -8,13 +8,11 @@
 * The three lines below select the corner. Replace them for the others:
 *   ss   ss.spice   -20 C   vdd 1.71 V   vstress 1.95 V
 *   ff   ff.spice   105 C   vdd 1.89 V   vstress 1.71 V
-.include /tmp/lipod-corners/tt.spice
 .temp 27
 .param vdd_nom=1.80 vstress_nom=1.95
 
 .csparam vdd_v={vdd_nom}
 .csparam vstress_v={vstress_nom}
-.include /tmp/lipod-header/include/lipod_header.spice
 
 * ----------------------------------------------------------------------------
 * Rails and inputs
@@ -43,7 +41,7 @@ xp y a vp vp sky130_fd_pr__pfet_01v8 L=0.15 W=3.2 nf=1 ad=0.928 as=0.928 pd=6.98
 + nrd=0.0906 nrs=0.0906 sa=0 sb=0 sd=0 mult=1 m=1
 xn y a vn vn sky130_fd_pr__nfet_01v8 L=0.15 W=1.6 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78
 + nrd=0.181 nrs=0.181 sa=0 sb=0 sd=0 mult=1 m=1
-xc y vn sky130_fd_pr__cap_mim_m3_1 W=5.2 L=5.2 MF=1 m=1
+xc y vn sky130_fd_pr__cap_mim_m3_1 W=5.2 L=5.2 MF=1
 .ends
 
 .subckt ring_nand a b y vp vn
@@ -55,7 +53,7 @@ xna y a mid vn sky130_fd_pr__nfet_01v8 L=0.15 W=3.2 nf=1 ad=0.928 as=0.928 pd=6.
 + nrd=0.0906 nrs=0.0906 sa=0 sb=0 sd=0 mult=1 m=1
 xnb mid b vn vn sky130_fd_pr__nfet_01v8 L=0.15 W=3.2 nf=1 ad=0.928 as=0.928 pd=6.98 ps=6.98
 + nrd=0.0906 nrs=0.0906 sa=0 sb=0 sd=0 mult=1 m=1
-xc y vn sky130_fd_pr__cap_mim_m3_1 W=5.2 L=5.2 MF=1 m=1
+xc y vn sky130_fd_pr__cap_mim_m3_1 W=5.2 L=5.2 MF=1
 .ends
 
 xr1 en n7 n1 vring 0 ring_nand

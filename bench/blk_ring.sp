@@ -5,10 +5,7 @@
 * ----------------------------------------------------------------------------
 * Models and cells
 * ----------------------------------------------------------------------------
-.include /tmp/lipod-corners/tt.spice
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-.include /tmp/lipod-ring/include/lipod_ring.spice
-.include /tmp/lipod-ring/include/lipod_trim.spice
 
 .param supply = 1.8
 .temp 27
@@ -45,14 +42,14 @@ Rt4      t4_source      t4  1k
 * Reference ring
 * ----------------------------------------------------------------------------
 Xref       vring_ref  en  tap_ref  ref_a  ref_b  0  lipod_ring
-Xref_trim  tap_ref  t0  t1  t2  t3  t4  vdd  0  lipod_trim
+Xref_trim  tap_ref  t0  t1  t2  t3  t4  vring_ref  0  lipod_trim
 
 * ----------------------------------------------------------------------------
 * Stress ring
 * ----------------------------------------------------------------------------
 Xstress       vring_stress  en  tap_stress  stress_a  stress_b  0  lipod_ring
-Xstress_trim  tap_stress  0  0  0  0  0  vdd  0  lipod_trim
-Xskew         tap_stress  0  sky130_fd_pr__cap_mim_m3_1 W=2.2 L=2.2 MF=1 m=1
+Xstress_trim  tap_stress  0  0  0  0  0  vring_stress  0  lipod_trim
+Xskew         tap_stress  0  sky130_fd_pr__cap_mim_m3_1 W=2.2 L=2.2 MF=1
 
 * ----------------------------------------------------------------------------
 * Output loads

@@ -9,9 +9,9 @@ module lipod_count_tb;
     // Rings and detector
     // ------------------------------------------------------------------------
     // The detector is modelled as the circuit works: a sampler clocked by the
-    // stress ring takes the reference level, two more stages follow, and
-    // edge is sample and not stage three. A bounce pattern can replace the
-    // sampler's output after a natural beat transition.
+    // stress ring takes the reference level, three more stages follow, beat
+    // is stage three and edge is stage two and not stage four. A bounce
+    // pattern can replace the sampler's output after a natural transition.
 
     localparam real T_REF   = 2500.0;
     localparam real T_TREE  = 400.0;
@@ -27,7 +27,7 @@ module lipod_count_tb;
     assign #(T_TREE) clk_ref = ref_ring;
 
     logic       natural_last = 1'b0;
-    logic       sample = 1'b0, stage2 = 1'b0, stage3 = 1'b0;
+    logic       sample = 1'b0, stage2 = 1'b0, stage3 = 1'b0, stage4 = 1'b0;
     logic [7:0] bounce_rise = '0, bounce_fall = '0;
     int         bounce_rise_len = 0, bounce_fall_len = 0;
     logic [7:0] pattern;
@@ -49,6 +49,7 @@ module lipod_count_tb;
             sample <= #(T_CQ) 1'b0;
             stage2 <= #(T_CQ) 1'b0;
             stage3 <= #(T_CQ) 1'b0;
+            stage4 <= #(T_CQ) 1'b0;
         end else begin
             if (pattern_left > 0) begin
                 sample <= #(T_CQ) pattern[pattern_left - 1];
@@ -58,6 +59,7 @@ module lipod_count_tb;
             end
             stage2 <= #(T_CQ) sample;
             stage3 <= #(T_CQ) stage2;
+            stage4 <= #(T_CQ) stage3;
         end
     end
 
@@ -74,7 +76,7 @@ module lipod_count_tb;
         .clk_ref   (clk_ref),
         .rst_n     (rst_n),
         .meas      (meas),
-        .beat_edge (sample & ~stage3),
+        .beat_edge (stage2 & ~stage4),
         .beat      (stage3),
         .n         (n),
         .done      (done),

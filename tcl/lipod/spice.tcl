@@ -150,7 +150,7 @@ proc ::lipod::run_ngspice {deck log} {
 proc ::lipod::figures {output names} {
     set values [dict create]
     foreach line [split $output \n] {
-        if {[regexp {^\s*(\w+)\s*=\s*(\S+)(\s.*)?$} $line -> name value]} {
+        if {[regexp {^\s*(?:\w+\.)?(\w+)\s*=\s*(\S+)(\s.*)?$} $line -> name value]} {
             dict lappend values [string tolower $name] $value
         }
     }
