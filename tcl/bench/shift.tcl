@@ -16,9 +16,7 @@ set target [expr {[lipod::bench::parameter shift_pct] / 100.0}]
 set t_stress 2e-9
 set t_meas   15e-9
 set settle   25e-9
-set deck [lipod::bench::write_deck "lipod shift" [dict create \
-    <STRESS> "0 0 $t_stress 0 [expr {$t_stress + 0.1e-9}] {vdd} $t_meas {vdd} [expr {$t_meas + 0.1e-9}] 0" \
-    <MEAS>   "0 0 $t_meas 0 [expr {$t_meas + 0.1e-9}] {vdd}"]]
+set deck [lipod::bench::write_deck "lipod shift" [lipod::bench::stress_then_measure $t_stress $t_meas]]
 
 set channel [open [dict get $corner netlist] r]
 set cells [lipod::read_netlist [read $channel]]
@@ -31,10 +29,6 @@ foreach line [lipod::aging_save $devices] { lipod::bench::command $line }
 
 proc age {shift} {
     foreach line [lipod::aging_lines $::devices $shift] { lipod::bench::command $line }
-}
-
-proc measure {text name} {
-    return [dict get [lipod::figures [lipod::bench::command "meas tran $name $text"] $name] $name]
 }
 
 # ----------------------------------------------------------------------------
@@ -79,16 +73,11 @@ set restore_ppm [expr {abs([dict get $restored period_stress] / $fresh_period - 
 proc whole_run {} {
     set stop [expr {$::t_meas + 2.3 * [dict get $::fresh n] * [dict get $::fresh period_ref] + 60e-9}]
     set run [lipod::bench::ring_count $stop $::short_from $::vdd]
-    set t_done [measure "when v(done)=[expr {$::vdd / 2}] rise=1" t_done]
-    set count 0
-    for {set bit 7} {$bit >= 0} {incr bit -1} {
-        set level [measure "find v(n$bit) at=[expr {$t_done + 1e-9}]" bit$bit]
-        set count [expr {2 * $count + ($level > $::vdd / 2)}]
-    }
-    if {[measure "find v(ovf) at=[expr {$t_done + 1e-9}]" flag_ovf] > $::vdd / 2} {
+    set result [lipod::bench::latched $::vdd]
+    if {[dict get $result overflow]} {
         error "lipod: the count overflowed"
     }
-    return [dict merge $run [dict create count $count]]
+    return [dict merge $run $result]
 }
 
 age 0

@@ -15,15 +15,11 @@ set vdd    [dict get $corner vdd]
 # ----------------------------------------------------------------------------
 # Sequence
 # ----------------------------------------------------------------------------
-# Stress mode first, so the measurement starts as it does in the field:
-# leaving stress mode with the reference rail clamped.
 
 set t_stress 2e-9
 set t_meas   15e-9
 set settle   25e-9
-set fields [dict create \
-    <STRESS> "0 0 $t_stress 0 [expr {$t_stress + 0.1e-9}] {vdd} $t_meas {vdd} [expr {$t_meas + 0.1e-9}] 0" \
-    <MEAS>   "0 0 $t_meas 0 [expr {$t_meas + 0.1e-9}] {vdd}"]
+set fields [lipod::bench::stress_then_measure $t_stress $t_meas]
 if {$mode eq "powerdown"} {
     set t_off 60e-9
     dict set fields <MEAS> "0 0 $t_meas 0 [expr {$t_meas + 0.1e-9}] {vdd} $t_off {vdd} [expr {$t_off + 0.1e-9}] 0"
@@ -33,9 +29,7 @@ set deck [lipod::bench::write_deck "lipod $mode" $fields]
 lipod::bench::open_session $deck
 lipod::bench::command "save v(xdut.ref_out) v(xdut.str_out) v(xdut.xcore.vring_ref) v(done) v(ovf) v(n0) v(n1) v(n2) v(n3) v(n4) v(n5) v(n6) v(n7) i(vvdd) i(vvstress)"
 
-proc measure {text name} {
-    return [dict get [lipod::figures [lipod::bench::command "meas tran $name $text"] $name] $name]
-}
+namespace import lipod::bench::measure
 
 # ----------------------------------------------------------------------------
 # Power-down
@@ -66,20 +60,16 @@ set probe [lipod::bench::ring_count [expr {$t_meas + $settle + 40e-9}] [expr {$t
 set stop  [expr {$t_meas + 2.3 * [dict get $probe n] * [dict get $probe period_ref] + 60e-9}]
 set run   [lipod::bench::ring_count $stop [expr {$t_meas + $settle}] $vdd]
 
-set t_done [measure "when v(done)=[expr {$vdd / 2}] rise=1" t_done]
-set count 0
-for {set bit 7} {$bit >= 0} {incr bit -1} {
-    set level [measure "find v(n$bit) at=[expr {$t_done + 1e-9}]" bit$bit]
-    set count [expr {2 * $count + ($level > $vdd / 2)}]
-}
-set overflow [expr {[measure "find v(ovf) at=[expr {$t_done + 1e-9}]" flag_ovf] > $vdd / 2}]
+set result [lipod::bench::latched $vdd]
+set t_done [dict get $result t_done]
+set count  [dict get $result count]
 set rail_ref [measure "max v(xdut.xcore.vring_ref) from=[expr {$t_meas - 10e-9}] to=$t_meas" rail_ref]
 set p_from [expr {$t_meas + $settle}]
 set i_vdd     [measure "avg i(vvdd) from=$p_from to=$t_done" i_vdd]
 set i_vstress [measure "avg i(vvstress) from=$p_from to=$t_done" i_vstress]
 lipod::bench::close_session
 
-if {$overflow} {
+if {[dict get $result overflow]} {
     error "lipod: the count overflowed (n $count)"
 }
 

@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 
 namespace eval ::lipod::bench {
+    namespace export measure
     variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
     variable channel {}
     variable corner {}
@@ -79,6 +80,17 @@ proc ::lipod::bench::write_deck {title fields {fixture bench/whole.cir}} {
     puts $init "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\nset norefvalue\nset numdgt=10"
     close $init
     return $deck
+}
+
+# Fixture fields for stress mode from t_stress, then measure mode from
+# t_meas, as in the field: the measurement starts with the reference rail
+# clamped and the stress ring running from vstress.
+
+proc ::lipod::bench::stress_then_measure {t_stress t_meas} {
+    set edge 0.1e-9
+    return [dict create \
+        <STRESS> "0 0 $t_stress 0 [expr {$t_stress + $edge}] {vdd} $t_meas {vdd} [expr {$t_meas + $edge}] 0" \
+        <MEAS>   "0 0 $t_meas 0 [expr {$t_meas + $edge}] {vdd}"]
 }
 
 # ----------------------------------------------------------------------------
@@ -211,6 +223,29 @@ proc ::lipod::bench::trim {stop from {must_reach 1}} {
     conditions [dict get $corner vdd] [dict get $corner temp]
     set_code [dict get $found code] [dict get $corner vdd]
     return $found
+}
+
+# ----------------------------------------------------------------------------
+# Measures on the last transient
+# ----------------------------------------------------------------------------
+
+proc ::lipod::bench::measure {text name} {
+    return [dict get [::lipod::figures [command "meas tran $name $text"] $name] $name]
+}
+
+# Time of done and the latched count and overflow flag just after it. A run
+# in which done never rises fails here.
+
+proc ::lipod::bench::latched {vdd} {
+    set half [expr {$vdd / 2.0}]
+    set t_done [measure "when v(done)=$half rise=1" t_done]
+    set after [expr {$t_done + 1e-9}]
+    set count 0
+    for {set bit 7} {$bit >= 0} {incr bit -1} {
+        set count [expr {2 * $count + ([measure "find v(n$bit) at=$after" bit$bit] > $half)}]
+    }
+    set overflow [expr {[measure "find v(ovf) at=$after" flag_ovf] > $half}]
+    return [dict create t_done $t_done count $count overflow $overflow]
 }
 
 # ----------------------------------------------------------------------------
