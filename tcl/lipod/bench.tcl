@@ -49,7 +49,7 @@ proc ::lipod::bench::parameter {name {default {}}} {
 # The fixture's fields are filled in and the SPICE levels above the leaf
 # cells are included after signoff's netlist of the leaf cells.
 
-proc ::lipod::bench::write_deck {title fields {fixture bench/whole.cir}} {
+proc ::lipod::bench::write_deck {title fields {fixture bench/whole.cir} {name lipod.sp}} {
     variable root
     variable corner
     set dir [dict get $corner dir]
@@ -63,7 +63,7 @@ proc ::lipod::bench::write_deck {title fields {fixture bench/whole.cir}} {
         error "lipod: field $field of $fixture is not filled in" {} {LIPOD DECK}
     }
 
-    set deck [file join $dir lipod.sp]
+    set deck [file join $dir $name]
     set out [open $deck w]
     puts $out "* $title"
     puts $out ".include [dict get $corner header]"

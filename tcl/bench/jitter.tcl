@@ -1,0 +1,115 @@
+# ----------------------------------------------------------------------------
+# jitter.tcl : three-sigma spread of N, an estimate from .noise
+# ----------------------------------------------------------------------------
+# This is an estimate, not a transient with noise: ngspice's transient has
+# no device noise. The whole circuit gives the operating point (trimmed
+# count, ring periods, ring rail currents); a .noise run of the ring's own
+# inverter devices at that current gives their noise spectra; and
+# lipod::jitter_counts turns both into the spread of N (tcl/lipod/jitter.tcl
+# holds the equations and what they leave out).
+#
+# The ring's effective charging current is taken as its rail's mean current
+# through the header: with C V charged on M nodes each period and
+# td = T / 2M, I = C V / (2 td) = I_rail. The rail also feeds the two output
+# buffers, so this current is a little high and the estimate a little low.
+
+lappend auto_path [file dirname [file dirname [file normalize [info script]]]]
+package require lipod
+
+set corner [lipod::bench::corner]
+set vdd    [dict get $corner vdd]
+set dir    [dict get $corner dir]
+set root   $lipod::bench::root
+
+# Flicker noise is integrated from f_low, readings repeated within a second.
+set f_low  [lipod::bench::parameter f_low 1]
+set stages 7
+
+# ----------------------------------------------------------------------------
+# Operating point of the whole circuit
+# ----------------------------------------------------------------------------
+
+set t_meas 5e-9
+set from   [expr {$t_meas + 25e-9}]
+set stop   [expr {$from + 40e-9}]
+set deck [lipod::bench::write_deck "lipod jitter" [dict create \
+    <STRESS> "0 0 1 0" \
+    <MEAS>   "0 0 $t_meas 0 [expr {$t_meas + 0.1e-9}] {vdd}"]]
+
+set header_ref {@m.xdut.xcore.xhead_ref.xmphm.msky130_fd_pr__pfet_01v8[id]}
+set header_str {@m.xdut.xcore.xhead_str.xmphm.msky130_fd_pr__pfet_01v8[id]}
+lipod::bench::open_session $deck
+lipod::bench::command "save v(xdut.ref_out) v(xdut.str_out) $header_ref $header_str"
+set trim [lipod::bench::trim $stop $from]
+set here [lipod::bench::ring_count $stop $from $vdd]
+set i_ref [expr {abs([lipod::bench::measure "avg $header_ref from=$from to=$stop" i_ref])}]
+set i_str [expr {abs([lipod::bench::measure "avg $header_str from=$from to=$stop" i_str])}]
+lipod::bench::close_session
+if {![dict exists $here n]} {
+    error "lipod: the trimmed reference is not faster than the stress ring at this corner" {} {LIPOD RUN}
+}
+set count   [dict get $here n]
+set period  [expr {0.5 * ([dict get $here period_ref] + [dict get $here period_stress])}]
+set current [expr {0.5 * ($i_ref + $i_str)}]
+
+# ----------------------------------------------------------------------------
+# Noise of the inverter devices
+# ----------------------------------------------------------------------------
+# The sizes are those of the ring's first inverter stage in the netlist.
+
+set channel [open [dict get $corner netlist] r]
+set cells [lipod::read_netlist [read $channel]]
+close $channel
+if {![dict exists $cells lipod_ring]} {
+    error "lipod: lipod_ring is not in [dict get $corner netlist]" {} {LIPOD NETLIST}
+}
+set sizes [dict create]
+foreach element [lindex [dict get $cells lipod_ring] 1] {
+    set name [lindex $element 0]
+    if {$name in {xmn1 xmp1}} {
+        set words {}
+        foreach word $element {
+            if {[string first = $word] > 0} { lappend words $word }
+        }
+        dict set sizes $name [join $words]
+    }
+}
+foreach name {xmn1 xmp1} {
+    if {![dict exists $sizes $name]} {
+        error "lipod: lipod_ring has no device $name" {} {LIPOD NETLIST}
+    }
+}
+
+set out_n [file join $dir noise_n.txt]
+set out_p [file join $dir noise_p.txt]
+file delete -force $out_n $out_p
+set noise_deck [lipod::bench::write_deck "lipod jitter noise" [dict create \
+    <NFET> [dict get $sizes xmn1] \
+    <PFET> [dict get $sizes xmp1] \
+    <VDD> $vdd \
+    <CURRENT> [format %.6g $current] \
+    <OUT_N> $out_n \
+    <OUT_P> $out_p] bench/jitter_noise.cir noise.sp]
+set output [lipod::run_ngspice $noise_deck [file join $dir noise.log]]
+set bias [lipod::figures $output {vg_n vg_p}]
+lassign [lipod::read_wave $out_n 1] freqs s_n
+lassign [lipod::read_wave $out_p 1] freqs_p s_p
+if {$freqs ne $freqs_p} {
+    error "lipod: the nfet and pfet spectra are on different frequencies" {} {LIPOD RUN}
+}
+
+# ----------------------------------------------------------------------------
+# Spread
+# ----------------------------------------------------------------------------
+
+set spread [lipod::jitter_counts $freqs $s_n $s_p $current $period $count $stages $f_low]
+lipod::bench::figure trim_code        [dict get $trim code]
+lipod::bench::figure n                $count
+lipod::bench::figure period_ns        [expr {$period * 1e9}]
+lipod::bench::figure i_ring_ua        [expr {$current * 1e6}]
+lipod::bench::figure vg_n             [dict get $bias vg_n]
+lipod::bench::figure vg_p             [dict get $bias vg_p]
+lipod::bench::figure sigma_y_white    [dict get $spread sigma_y_white]
+lipod::bench::figure sigma_y_flicker  [dict get $spread sigma_y_flicker]
+lipod::bench::figure n_sigma_counts   [dict get $spread sigma_n]
+lipod::bench::figure n_3sigma_counts  [dict get $spread n_3sigma]

@@ -132,4 +132,6 @@ design failure met is described in `doc/failures/`.
 Items not built or not met are listed in `signoff/pending`, which CI prints.
 These are the real-number model and its rows, the logic's bench around the
 model and its flow rows, the system-clock wrapper, the drawn core, and three
-of the four planted faults. The stretch row `repeatability` has no bench yet.
+of the four planted faults. The stretch row `repeatability` is estimated
+from .noise by `tcl/bench/jitter.tcl` and misses its limit of one count
+(`doc/failures/ring_flicker_repeatability.rst`).
