@@ -16,15 +16,11 @@ set root   $lipod::bench::root
 # ----------------------------------------------------------------------------
 # Run
 # ----------------------------------------------------------------------------
-# The rings start from power-down and are measured over 40 ns after 25 ns
-# of settling.
 
-set t_meas 5e-9
-set from   [expr {$t_meas + 25e-9}]
-set stop   [expr {$from + 40e-9}]
-set deck [lipod::bench::write_deck "lipod $mode" [dict create \
-    <STRESS> "0 0 1 0" \
-    <MEAS>   "0 0 $t_meas 0 [expr {$t_meas + 0.1e-9}] {vdd}"]]
+set run  [lipod::bench::ring_deck "lipod $mode"]
+set deck [dict get $run deck]
+set from [dict get $run from]
+set stop [dict get $run stop]
 lipod::bench::open_session $deck
 lipod::bench::command "save v(xdut.ref_out) v(xdut.str_out)"
 

@@ -29,12 +29,10 @@ set stages 7
 # Operating point of the whole circuit
 # ----------------------------------------------------------------------------
 
-set t_meas 5e-9
-set from   [expr {$t_meas + 25e-9}]
-set stop   [expr {$from + 40e-9}]
-set deck [lipod::bench::write_deck "lipod jitter" [dict create \
-    <STRESS> "0 0 1 0" \
-    <MEAS>   "0 0 $t_meas 0 [expr {$t_meas + 0.1e-9}] {vdd}"]]
+set run  [lipod::bench::ring_deck "lipod jitter"]
+set deck [dict get $run deck]
+set from [dict get $run from]
+set stop [dict get $run stop]
 
 set header_ref {@m.xdut.xcore.xhead_ref.xmphm.msky130_fd_pr__pfet_01v8[id]}
 set header_str {@m.xdut.xcore.xhead_str.xmphm.msky130_fd_pr__pfet_01v8[id]}

@@ -93,6 +93,20 @@ proc ::lipod::bench::stress_then_measure {t_stress t_meas} {
         <MEAS>   "0 0 $t_meas 0 [expr {$t_meas + $edge}] {vdd}"]
 }
 
+# Deck for ring periods: measure mode from power-down at 5 ns, the rings
+# measured over 40 ns after 25 ns of settling. Returns the deck and the
+# window.
+
+proc ::lipod::bench::ring_deck {title} {
+    set t_meas 5e-9
+    set from   [expr {$t_meas + 25e-9}]
+    set stop   [expr {$from + 40e-9}]
+    set deck [write_deck $title [dict create \
+        <STRESS> "0 0 1 0" \
+        <MEAS>   "0 0 $t_meas 0 [expr {$t_meas + 0.1e-9}] {vdd}"]]
+    return [dict create deck $deck from $from stop $stop]
+}
+
 # ----------------------------------------------------------------------------
 # Session
 # ----------------------------------------------------------------------------
