@@ -8,7 +8,9 @@ ring's inverter nfet and pfet at that current, drain at half the supply;
 equations in ``tcl/lipod/jitter.tcl``) gave 2.60 counts at tt in
 ``signoff sim signoff/lipod.toml jitter --corner tt`` on 2026-12-23:
 N 94.0, period 2.54 ns, 317 uA a ring, sigma_y 1.9e-5 from white noise
-and 6.7e-5 from flicker noise over the 239 ns count window.
+and 6.7e-5 from flicker noise over the 239 ns count window. The clean-clone
+CI run of the same day gave 2.60 (tt) to 2.99 (ss) counts over the three
+process corners.
 
 Cause: the count multiplies the rings' fractional frequency error by N^2,
 about 8800, and the flicker noise of the small ring devices (nfet W 1.4,

@@ -86,11 +86,28 @@ Firmware converts two counts with the Tcl package in `tcl/lipod`
 Every figure is after trim and comes from the schematic, with estimated wire
 loads, unless it says otherwise. The core is not drawn yet, so no figure is
 extracted. The figures are listed in the following table with the run that
-made each one.
+made each one: "CI run 2026-12-23" is `signoff run signoff/lipod.toml` in the
+clean-clone run of `.ci/run` on that day, with 10 mismatch samples a corner
+on the trim row.
 
 | Row | Limit | Figure | Run |
 |-----|-------|--------|-----|
-RESULTS_TABLE
+| function_typical | at most 1.5 counts | 0.57 counts at tt | schematic, CI run 2026-12-23 |
+| function | at most 1.5 counts | 0.92 counts (ff); 0.05 to 0.92 over tt, ss, ff | schematic, CI run 2026-12-23 |
+| startup | at most 50 ns | 15.6 ns (ss) | schematic, CI run 2026-12-23 |
+| ref_slowest | at least 200 MHz | 267.1 MHz (ss, -20 C, 1.71 V, code 31) | schematic, CI run 2026-12-23 |
+| counter_clock | at least 0 % | 3.07 % (ss, 105 C) | schematic, CI run 2026-12-23 |
+| resolution | at least 4 counts | 8 counts (ss, 0.1 % shift) | schematic, CI run 2026-12-23 |
+| accuracy_1pct | at most 0.08 points | 0.018 points (ss, 1 %) | schematic, CI run 2026-12-23 |
+| accuracy_3pct | at most 0.3 points | 0.051 points (ss, 3 %) | schematic, CI run 2026-12-23 |
+| zero_shift | at most 15 % | 7.5 % (ss, 105 C, 1.89 V) | schematic, CI run 2026-12-23 |
+| trim | 90 to 110 counts | **missed**: 67.3 counts (ss sample 8); 90.2 to 99.9 on the other 29 samples | schematic, CI run 2026-12-23 |
+| meas_time | at most 1.5 us | 0.657 us (ss, 105 C, 1.71 V) | schematic, CI run 2026-12-23 |
+| power | at most 2 mW | 1.162 mW (tt) | schematic, CI run 2026-12-23 |
+| logic_reset | at most 0 outputs | 0 unknown outputs | RTL in Icarus, CI run 2026-12-23 |
+| powerdown (stretch) | at most 10 uA | 1.47 uA (ff, 105 C, 1.89 V) | schematic, CI run 2026-12-23 |
+| repeatability (stretch) | at most 1 count | **missed**: 2.99 counts (ss), 2.60 (tt); estimate from .noise | schematic, CI run 2026-12-23 |
+| model and logic-flow rows | | not built yet | listed in `signoff/pending` |
 
 ## 5. Use
 
@@ -124,6 +141,15 @@ logic afresh with each analysis, so N1 and N2 come from two transients. The
 sequence of two measurements without a reset is covered by the logic
 testbench (`tb/lipod_count_tb.sv`).
 
+Repeatability is an estimate and not a simulation of noise in time, which
+ngspice's transient does not have. `tcl/bench/jitter.tcl` takes the trimmed
+count, the ring periods and the ring rail currents from the whole circuit,
+runs `.noise` on the ring's inverter nfet and pfet at that current with the
+drain at half the supply (`bench/jitter_noise.cir`), and turns the white and
+flicker parts of their noise into the spread of N over one count window
+(`tcl/lipod/jitter.tcl`, with the equations). Flicker noise is integrated
+from 1 Hz.
+
 The design review of the plan is kept in `doc/design_review.rst`, and each
 design failure met is described in `doc/failures/`.
 
@@ -132,6 +158,8 @@ design failure met is described in `doc/failures/`.
 Items not built or not met are listed in `signoff/pending`, which CI prints.
 These are the real-number model and its rows, the logic's bench around the
 model and its flow rows, the system-clock wrapper, the drawn core, and three
-of the four planted faults. The stretch row `repeatability` is estimated
-from .noise by `tcl/bench/jitter.tcl` and misses its limit of one count
+of the four planted faults. Two rows are missed and stand there with their
+figures: `trim`, where one mismatch sample of 30 lies beyond the trim range
+(`doc/failures/trim_range_mismatch.rst`), and the stretch row
+`repeatability`, estimated from .noise by `tcl/bench/jitter.tcl`
 (`doc/failures/ring_flicker_repeatability.rst`).
