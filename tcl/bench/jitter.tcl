@@ -55,9 +55,7 @@ set current [expr {0.5 * ($i_ref + $i_str)}]
 # ----------------------------------------------------------------------------
 # The sizes are those of the ring's first inverter stage in the netlist.
 
-set channel [open [dict get $corner netlist] r]
-set cells [lipod::read_netlist [read $channel]]
-close $channel
+set cells [lipod::bench::netlist_cells]
 if {![dict exists $cells lipod_ring]} {
     error "lipod: lipod_ring is not in [dict get $corner netlist]" {} {LIPOD NETLIST}
 }

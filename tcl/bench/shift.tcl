@@ -18,9 +18,7 @@ set t_meas   15e-9
 set settle   25e-9
 set deck [lipod::bench::write_deck "lipod shift" [lipod::bench::stress_then_measure $t_stress $t_meas]]
 
-set channel [open [dict get $corner netlist] r]
-set cells [lipod::read_netlist [read $channel]]
-close $channel
+set cells [lipod::bench::netlist_cells]
 set devices [lipod::kit_devices $cells lipod_ring xdut.xcore.xring_str]
 
 lipod::bench::open_session $deck

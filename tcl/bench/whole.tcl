@@ -19,11 +19,11 @@ set vdd    [dict get $corner vdd]
 set t_stress 2e-9
 set t_meas   15e-9
 set settle   25e-9
-set fields [lipod::bench::stress_then_measure $t_stress $t_meas]
+set t_off    {}
 if {$mode eq "powerdown"} {
     set t_off 60e-9
-    dict set fields <MEAS> "0 0 $t_meas 0 [expr {$t_meas + 0.1e-9}] {vdd} $t_off {vdd} [expr {$t_off + 0.1e-9}] 0"
 }
+set fields [lipod::bench::stress_then_measure $t_stress $t_meas $t_off]
 set deck [lipod::bench::write_deck "lipod $mode" $fields]
 
 lipod::bench::open_session $deck

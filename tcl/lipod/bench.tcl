@@ -86,11 +86,17 @@ proc ::lipod::bench::write_deck {title fields {fixture bench/whole.cir} {name li
 # t_meas, as in the field: the measurement starts with the reference rail
 # clamped and the stress ring running from vstress.
 
-proc ::lipod::bench::stress_then_measure {t_stress t_meas} {
+# Given t_off, measure falls again there and the rings stop.
+
+proc ::lipod::bench::stress_then_measure {t_stress t_meas {t_off {}}} {
     set edge 0.1e-9
+    set meas "0 0 $t_meas 0 [expr {$t_meas + $edge}] {vdd}"
+    if {$t_off ne {}} {
+        append meas " $t_off {vdd} [expr {$t_off + $edge}] 0"
+    }
     return [dict create \
         <STRESS> "0 0 $t_stress 0 [expr {$t_stress + $edge}] {vdd} $t_meas {vdd} [expr {$t_meas + $edge}] 0" \
-        <MEAS>   "0 0 $t_meas 0 [expr {$t_meas + $edge}] {vdd}"]
+        <MEAS>   $meas]
 }
 
 # Deck for ring periods: measure mode from power-down at 5 ns, the rings
@@ -105,6 +111,17 @@ proc ::lipod::bench::ring_deck {title} {
         <STRESS> "0 0 1 0" \
         <MEAS>   "0 0 $t_meas 0 [expr {$t_meas + 0.1e-9}] {vdd}"]]
     return [dict create deck $deck from $from stop $stop]
+}
+
+# Subcircuits of signoff's netlist of the leaf cells, as lipod::read_netlist
+# gives them.
+
+proc ::lipod::bench::netlist_cells {} {
+    variable corner
+    set channel [open [dict get $corner netlist] r]
+    set cells [::lipod::read_netlist [read $channel]]
+    close $channel
+    return $cells
 }
 
 # ----------------------------------------------------------------------------
