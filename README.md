@@ -123,7 +123,8 @@ Two commands do all the set-up and the work:
     make test        # builds from source, runs every test and the whole sign-off
 
 `make test` is what `.ci/run` calls. The clean-clone CI run of 2026-12-23
-took 1360 s of wall time on 8 cores, 1315 s of it in the sign-off's benches. It builds the leaf netlists with xschem
+took 1198 s of wall time on 8 cores, 1162 s of it in the sign-off's benches
+(its last run; an earlier one the same day took 1360 s). It builds the leaf netlists with xschem
 and the d_cosim library with Verilator, runs the Tcl tests (tcltest), the
 count logic's testbench in Icarus, and `signoff run signoff/lipod.toml`.
 
