@@ -124,8 +124,8 @@ Two commands do all the set-up and the work:
 
 `make test` is what `.ci/run` calls. The clean-clone CI run of 2026-12-23
 took 1198 s of wall time on 8 cores, 1162 s of it in the sign-off's benches
-(its last run; an earlier one the same day took 1360 s). It builds the leaf netlists with xschem
-and the d_cosim library with Verilator, runs the Tcl tests (tcltest), the
+(its last run; an earlier one the same day took 1360 s). It builds the leaf
+netlists with xschem and the d_cosim library with Verilator, runs the Tcl tests (tcltest), the
 count logic's testbench in Icarus, and `signoff run signoff/lipod.toml`.
 
 ## 6. Verification
