@@ -4,7 +4,8 @@
 
 module lipod_count #(
     parameter int WIDTH   = 8,
-    parameter int BLANK   = 8
+    parameter int BLANK   = 8,
+    parameter int SHORT   = 3
 ) (
     input  logic             clk_ref,
     input  logic             rst_n,
@@ -77,26 +78,38 @@ module lipod_count #(
     // ------------------------------------------------------------------------
     // Edge blanking
     // ------------------------------------------------------------------------
-    // A rise is taken only after BLANK quiet cycles, and any rise or fall of
-    // the beat starts the count again, so bounce at either beat edge is never
-    // taken as a new beat. The same window blanks the start-up cycles,
-    // because quiet starts at zero. An edge pulse can come out of the
-    // detector in the cycle that its beat level falls, so a rise with a fall
-    // is refused.
+    // Every rise or fall of the beat opens a short window that covers its
+    // own bounce, and an edge inside it only restarts that window. A bounce
+    // on a fall makes the detector give an edge pulse, so such a rise is
+    // never taken as a beat. An edge outside the short window is a true
+    // edge. A true rise restarts the full window as well, and is accepted
+    // once the full window has passed since the last true rise. Start-up
+    // counts as inside both windows.
 
     localparam int QUIET_BITS = $clog2(BLANK + 1);
 
-    logic [QUIET_BITS-1:0] quiet;
-    logic                  open_window;
-    logic                  accept;
+    logic [QUIET_BITS-1:0] since_rise;
+    logic [QUIET_BITS-1:0] since_edge;
+    logic                  edge_open, rise_open;
+    logic                  true_rise, true_fall, accept;
 
-    assign open_window = (quiet == QUIET_BITS'(BLANK));
-    assign accept      = rise & ~fall & open_window;
+    assign edge_open = (since_edge == QUIET_BITS'(SHORT));
+    assign rise_open = (since_rise == QUIET_BITS'(BLANK));
+    assign true_rise = rise & ~fall & edge_open;
+    assign true_fall = fall & ~rise & edge_open;
+    assign accept    = true_rise & rise_open;
 
     always_ff @(posedge clk_ref or negedge running) begin
-        if (!running)          quiet <= '0;
-        else if (rise || fall) quiet <= '0;
-        else if (!open_window) quiet <= quiet + 1'b1;
+        if (!running) begin
+            since_rise <= '0;
+            since_edge <= '0;
+        end else begin
+            if (true_rise)       since_rise <= '0;
+            else if (!rise_open) since_rise <= since_rise + 1'b1;
+
+            if (rise || fall)    since_edge <= '0;
+            else if (!edge_open) since_edge <= since_edge + 1'b1;
+        end
     end
 
     // ------------------------------------------------------------------------
@@ -107,17 +120,25 @@ module lipod_count #(
 
     state_t           state;
     logic [WIDTH-1:0] count;
+    logic             fell;
+    logic             too_fast;
+
+    // Two true falls between the accepted rises mean a beat too fast to
+    // count, or a true rise lost in a bounce.
+    assign too_fast = (state == COUNTING) & fell & true_fall;
 
     always_ff @(posedge clk_ref or negedge running) begin
         if (!running) begin
             state <= WAIT_FIRST;
             count <= '0;
+            fell  <= 1'b0;
         end else begin
             case (state)
                 WAIT_FIRST: begin
                     if (accept) begin
                         state <= COUNTING;
                         count <= WIDTH'(1);
+                        fell  <= 1'b0;
                     end else if (count == FULL) begin
                         state <= LATCHED;
                     end else begin
@@ -125,8 +146,9 @@ module lipod_count #(
                     end
                 end
                 COUNTING: begin
-                    if (accept || count == FULL) state <= LATCHED;
-                    else                         count <= count + 1'b1;
+                    if (true_fall) fell <= 1'b1;
+                    if (accept || too_fast || count == FULL) state <= LATCHED;
+                    else                                     count <= count + 1'b1;
                 end
                 default: ;
             endcase
@@ -138,13 +160,14 @@ module lipod_count #(
     // ------------------------------------------------------------------------
     // n survives the end of a measurement and is cleared by rst_n alone.
 
-    logic finish;
-    assign finish = running & (state != LATCHED)
-                  & ((state == COUNTING & accept) | count == FULL);
+    logic finish, overflow;
+    assign overflow = too_fast | (count == FULL);
+    assign finish   = running & (state != LATCHED)
+                    & ((state == COUNTING & accept) | overflow);
 
     always_ff @(posedge clk_ref or negedge rst_n) begin
         if (!rst_n)      n <= '0;
-        else if (finish) n <= count;
+        else if (finish) n <= overflow ? FULL : count;
     end
 
     always_ff @(posedge clk_ref or negedge run_n) begin
@@ -153,7 +176,7 @@ module lipod_count #(
             ovf  <= 1'b0;
         end else if (finish) begin
             done <= 1'b1;
-            ovf  <= (count == FULL);
+            ovf  <= overflow;
         end
     end
 

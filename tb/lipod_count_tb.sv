@@ -11,18 +11,28 @@ module lipod_count_tb;
     // The detector is modelled as the circuit works: a sampler clocked by the
     // stress ring takes the reference level, three more stages follow, beat
     // is stage three and edge is stage two and not stage four. A bounce
-    // pattern can replace the sampler's output after a natural transition.
+    // pattern can replace the sampler's output after a natural transition
+    // that comes while the detector runs.
 
     localparam real T_REF   = 2500.0;
     localparam real T_TREE  = 400.0;
     localparam real T_CQ    = 150.0;
 
+    // The sampled reference level can have another duty than the clock
+    // that the logic sees, which sets the beat's duty.
+
     real  t_stress = 2525.0;
+    real  duty = 0.5;
     logic ref_ring = 1'b0;
+    logic ref_level = 1'b0;
     logic stress_ring = 1'b0;
     logic clk_ref;
 
     always #(T_REF / 2.0) ref_ring = ~ref_ring;
+    always @(posedge ref_ring) begin
+        ref_level = 1'b1;
+        ref_level <= #(duty * T_REF) 1'b0;
+    end
     always #(t_stress / 2.0) stress_ring = ~stress_ring;
     assign #(T_TREE) clk_ref = ref_ring;
 
@@ -33,14 +43,21 @@ module lipod_count_tb;
     logic [7:0] pattern;
     int         pattern_left = 0;
     logic       held = 1'b1;
+    bit         bounce_last_only = 1'b0;
+
+    // With bounce_last_only a fall bounces only while the logic counts, so
+    // the bounce lands on the fall just before the closing rise.
 
     always @(posedge stress_ring) begin
         logic natural;
-        natural = ref_ring;
-        if (natural && !natural_last && bounce_rise_len > 0) begin
+        natural = ref_level;
+        if (held) begin
+            pattern_left = 0;
+        end else if (natural && !natural_last && bounce_rise_len > 0) begin
             pattern = bounce_rise;
             pattern_left = bounce_rise_len;
-        end else if (!natural && natural_last && bounce_fall_len > 0) begin
+        end else if (!natural && natural_last && bounce_fall_len > 0
+                     && (!bounce_last_only || dut.state == 2'd1)) begin
             pattern = bounce_fall;
             pattern_left = bounce_fall_len;
         end
@@ -134,6 +151,39 @@ module lipod_count_tb;
               $sformatf("n %0d against %0.2f, done %b, ovf %b", n, n_true, done, ovf));
     endtask
 
+    function automatic bit counted_right(input real n_true);
+        real error;
+        error = $itor(n) - n_true;
+        return done && !ovf && error > -1.0 && error < 1.0;
+    endfunction
+
+    // A beat too fast to count must raise ovf, never latch a wrong count.
+    task automatic fast_case(input string name, input real n_true);
+        measure(600);
+        check(name, counted_right(n_true) || (done && ovf),
+              $sformatf("n %0d against %0.2f, done %b, ovf %b", n, n_true, done, ovf));
+    endtask
+
+    // Walks N down from 24 to 8 in quarter counts. Returns the last N before
+    // the first that is not counted right, and the number of wrong counts
+    // latched without ovf.
+    task automatic sweep_fast(output real smallest, output int wrong);
+        real n_true;
+        bit  right, missed;
+        smallest = 0.0;
+        wrong = 0;
+        missed = 1'b0;
+        for (n_true = 24.0; n_true >= 8.0; n_true -= 0.25) begin
+            set_ratio(n_true);
+            measure(600);
+            right = counted_right(n_true);
+            if (!right && !(done && ovf)) wrong++;
+            stop();
+            if (!right) missed = 1'b1;
+            if (!missed) smallest = n_true;
+        end
+    endtask
+
     // ------------------------------------------------------------------------
     // Cases
     // ------------------------------------------------------------------------
@@ -202,6 +252,41 @@ module lipod_count_tb;
         set_ratio(23.0);
         count_case("smallest_count", 23.0);
         stop();
+
+        // fast beats at three duties, bounce on the last fall or on every fall
+        begin
+            real fast_n[6];
+            real duties[3];
+            real smallest;
+            int  wrong;
+            fast_n = '{23.4, 22.0, 21.5, 21.0, 20.0, 12.5};
+            duties = '{0.4, 0.5, 0.6};
+            bounce_fall = 8'b0000_0010;
+            bounce_fall_len = 4;
+            foreach (duties[d]) begin
+                duty = duties[d];
+                for (int every = 0; every < 2; every++) begin
+                    string mode;
+                    bounce_last_only = (every == 0);
+                    mode = every ? "every_fall" : "last_fall";
+                    foreach (fast_n[k]) begin
+                        set_ratio(fast_n[k]);
+                        fast_case($sformatf("fast_%0.1f_duty%0.0f_%s", fast_n[k], duty * 100, mode), fast_n[k]);
+                        stop();
+                    end
+                    sweep_fast(smallest, wrong);
+                    $display("smallest N counted right at duty %0.0f %%, bounce on %s: %0.2f",
+                             duty * 100, mode, smallest);
+                    check($sformatf("smallest_duty%0.0f_%s", duty * 100, mode), smallest > 0.0 && smallest < 23.0,
+                          $sformatf("%0.2f, below the smallest count in range", smallest));
+                    check($sformatf("no_wrong_count_duty%0.0f_%s", duty * 100, mode), wrong == 0,
+                          $sformatf("%0d wrong counts latched without ovf from N = 24 to 8", wrong));
+                end
+            end
+            bounce_fall_len = 0;
+            bounce_last_only = 1'b0;
+            duty = 0.5;
+        end
 
         // power-on reset clears the result
         rst_n = 1'b0;

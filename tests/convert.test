@@ -50,4 +50,31 @@ test shift-9 {a 1 % drop at 95 reads about 1 %} -body {
     expr {abs([lipod::shift 95 48] - (-0.01)) < 0.0015}
 } -result 1
 
+test shift-10 {the overflow value is refused} -body {
+    lipod::shift 255 95
+} -returnCodes error -match glob -result {*overflow value*}
+
+test shift-11 {counts above the counter's range are refused} -body {
+    list [catch {lipod::shift 95 256} first] [string match *range* $first] \
+         [catch {lipod::shift 999 95} second] [string match *range* $second]
+} -result {1 1 1 1}
+
+test shift-12 {long digit strings are refused, never saturated} -body {
+    set refused {}
+    foreach count {12345678901234567890 99999999999999999999 1000 18446744073709551711} {
+        lappend refused [catch {lipod::shift 95 $count} message] [string match *longer* $message]
+    }
+    set refused
+} -result {1 1 1 1 1 1 1 1}
+
+test shift-13 {counts inside the blanking window are refused} -body {
+    list [catch {lipod::shift 95 7} message] [string match *blanking* $message]
+} -result {1 1}
+
+test shift-14 {the ends of the range convert} -body {
+    list [expr {abs([lipod::shift 8 254] - 246.0 / (254 * 7)) < 1e-12}] \
+         [expr {abs([lipod::shift 254 8] + 246.0 / (8 * 253)) < 1e-12}] \
+         [expr {[lipod::shift 095 95] == 0.0}]
+} -result {1 1 1}
+
 cleanupTests
