@@ -10,7 +10,7 @@ COSIM    := build/cosim/lipod_count_cosim.so
 CONFIGS  := $(wildcard signoff/*.toml)
 CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists cosim block odometer test test-tcl test-rtl logic-reset signoff clean
+.PHONY: all netlists cosim block odometer crossings test test-tcl test-rtl logic-reset signoff clean
 
 all: netlists cosim
 
@@ -61,7 +61,18 @@ block: netlists
 # Trim, N1, a 1 % aging step on the stress ring, N2 and the conversion.
 
 odometer: all
-	signoff sim signoff/lipod.toml shift --corner tt --at shift_pct=1.0
+	@tclsh tcl/odometer.tcl
+
+# ----------------------------------------------------------------------------
+# Crossed corners
+# ----------------------------------------------------------------------------
+# Outside CI: each block's shortest bench beyond the three corners, with
+# the figures kept in doc/crossings.rst.
+
+CROSSINGS := ss_cold,ff_hot_low,ss_passives_low,ff_passives_high,rails_stress_low,rails_stress_high,rails_equal
+
+crossings: all
+	signoff sim sweeps/crossings.toml ring function powerdown --corner $(CROSSINGS) --out build/crossings
 
 # ----------------------------------------------------------------------------
 # Tests

@@ -5,7 +5,8 @@ The plan was reviewed before design work by reading the requirements, the
 kit's models and Liberty, and by arithmetic. No simulation was part of the
 review. Each finding below was fixed in the plan, and the last column names
 the bench, test or run that covers it. Cases R13 to R15 came from a second
-reading of the plan after the first circuits were built.
+reading of the plan after the first circuits were built, R16 to R20 from a
+review of the first cut, and R21 to R24 from a review of the revised plan.
 
 1. Findings
 -----------
@@ -133,3 +134,87 @@ The findings are listed in the following table.
        half a period away from the detector's transitions.
      - ``tb/lipod_count_tb.sv`` (clock-tree delay of 400 ps in the model);
        row ``function``; constraints in the flow (not built yet)
+   * - R16
+     - The ss ring reaches its fastest period at 1.89 V and 105 C (2.99 ns in
+       the first cut), 12 % faster than the 3.40 ns at which the slow
+       Liberty was to be timed, because the row ran ss at 1.71 V only.
+     - high
+     - Each process is paired with a Liberty of that process below every
+       supply, at its fastest code-0 period over supply and temperature. The
+       pairings live in ``spice/lipod_timing.spice``.
+     - row ``counter_clock`` at 1.71 and 1.89 V, both temperatures, ss and
+       ff; rows ``logic_setup``, ``logic_hold``, ``logic_pulse`` at every
+       pairing (flow, not built yet)
+   * - R17
+     - Trim only slows the reference. With 0.8 % one sigma of ring-to-ring
+       gap, about 4 % of ff samples read above 110 at code 0, which no code
+       can mend, as often as the upward miss of ss sample 8.
+     - high
+     - One sigma of the code-0 gap halved to 0.4 % by resizing the devices
+       that carry it, with the skew kept centred. The trim search names a
+       sample whose code 0 already reads above 110 as a low-side miss.
+     - row ``trim`` (10 samples at tt, ss, ff, figure ``trim.n_code0``);
+       30-sample runs at ss and ff in ``doc/mismatch.rst``
+   * - R18
+     - Any rise or fall restarting the 8-cycle window makes a true rise wait
+       8 quiet cycles after the fall, so with a 53/47 beat N = 21.5 latches
+       43 with done and no ovf, and N = 21 reads 255.
+     - medium
+     - Every beat edge opens a 3-cycle window for its own bounce, and only a
+       true rise restarts the 8-cycle window. Two true falls between the
+       accepted rises raise ovf, so a beat too fast to count is never
+       latched as a plausible N.
+     - ``tb/lipod_count_tb.sv`` cases ``fast_*`` (N = 23.4 to 12.5, duty 40,
+       50 and 60 %), ``smallest_*`` and ``no_wrong_count_*``
+   * - R19
+     - The conversion takes any whole number. A count above the counter's
+       range converts, and a 20-digit count saturates and reads as a 1 %
+       shift.
+     - medium
+     - Counts the counter cannot give are refused, each with its own
+       message: below its 8-cycle window, the overflow value 255, above 255
+       and more than three digits.
+     - ``tests/convert.test`` cases ``shift-10`` to ``shift-14``
+   * - R20
+     - ``make odometer`` prints nothing for about eight minutes.
+     - low
+     - The shift bench prints each figure as its step ends, and the target
+       follows the bench's log.
+     - ``make odometer``, its output shown in the README
+   * - R21
+     - The first cut's count logic needs about 5.6 ns on ss_n40C_1v60
+       against the ss ring's 2.99 ns, and misses the ff ring at -20 C by
+       0.1 ns.
+     - high
+     - The logic is to be rebuilt for speed (every register-to-register
+       path within 2.6 ns on ss_n40C_1v60 with the derate).
+     - rows ``logic_setup``, ``logic_hold``, ``logic_pulse`` (flow, not built
+       yet); ``counter_clock``
+   * - R22
+     - signoff renumbers an extracted cell's devices, so aging by instance
+       name finds no device on the drawn core.
+     - high
+     - The ring's devices are found by connectivity (drain or source on a
+       ring net, trim units left out by their gates, header and clamp left
+       out by the rail) and held against the ring schematic's count and
+       summed width.
+     - ``tests/aging.test`` cases ``ring-*`` and ``totals-*`` on a
+       renumbered netlist; figures ``shift.aged_nfets``, ``aged_pfets``,
+       ``aged_w_um`` and ``restore_ppm`` on schematic and extracted runs
+   * - R23
+     - A bounce on a fall gives an edge pulse that restarted the full window,
+       so at 60 % duty N = 22 to 27 latched 2N with done and no ovf.
+     - medium
+     - A rise inside a fall's short window restarts that window alone (as
+       R18).
+     - ``tb/lipod_count_tb.sv`` cases ``fast_*_every_fall`` and
+       ``fast_*_last_fall``
+   * - R24
+     - Doubling W and L of both device types leaves the mismatch at about
+       0.55 % and drops the ss code-31 floor to about 150 MHz, because the
+       longer pfet has a higher threshold and spread.
+     - medium
+     - Longer and wider nfets, wider pfets at minimum length, about 80 fF a
+       node.
+     - ``doc/mismatch.rst`` (contributors run apart); rows ``trim``,
+       ``power``, ``ref_slowest``

@@ -1,9 +1,17 @@
 * ----------------------------------------------------------------------------
-* lipod_timing.spice : clock periods at which the count logic is timed
+* lipod_timing.spice : Liberty pairings and periods of the count logic
 * ----------------------------------------------------------------------------
-* Each Liberty corner is timed at the fastest reference period (trim code 0)
-* of its own process corner, with a 5 % derate in the flow. The ring bench
-* holds every ring period above these.
+* The count logic shares the die and the supply with the reference ring, so
+* each process is timed at its fastest code-0 reference period over supply
+* and temperature, on a Liberty of the same process whose supply lies at or
+* below every supply at which the ring runs. The ring bench holds every
+* code-0 period above these, and the flow times each pairing with a 5 %
+* derate.
 
-.param t_timed_ss = 3.40n
-.param t_timed_ff = 1.70n
+* ss: fastest at 1.89 V and 105 C; 1v60 lies below the 1.71 V floor
+* liberty_ss sky130_fd_sc_hd__ss_n40C_1v60
+.param t_timed_ss = 2.90n
+
+* ff: fastest at 1.89 V and -20 C; 1v65 lies below the 1.71 V floor
+* liberty_ff sky130_fd_sc_hd__ff_n40C_1v65
+.param t_timed_ff = 1.75n

@@ -29,6 +29,58 @@ test walk-3 {a missing top cell fails} -body {
     lipod::kit_devices [lipod::read_netlist $netlist] nocell xdut
 } -returnCodes error -match glob -result {*not in the netlist*}
 
+set core [viewFile [file join [file dirname [file normalize [info script]]] cases renumbered_core.spice]]
+
+proc paths {devices} {
+    lmap device $devices { dict get $device path }
+}
+
+test ring-1 {stress-ring devices of a renumbered core, by their nets} -body {
+    paths [lipod::ring_devices [lipod::read_netlist $core] str]
+} -result {xdut.xcore.x0 xdut.xcore.x1 xdut.xcore.x2 xdut.xcore.x3 xdut.xcore.x4}
+
+test ring-2 {header, clamp and dummy bank are never picked} -body {
+    set picked [paths [lipod::ring_devices [lipod::read_netlist $core] str]]
+    lmap name {x5 x6 x7 x8 x9 x10} { expr {"xdut.xcore.$name" in $picked} }
+} -result {0 0 0 0 0 0}
+
+test ring-3 {reference-ring devices of the same core} -body {
+    paths [lipod::ring_devices [lipod::read_netlist $core] ref]
+} -result {xdut.xcore.x9 xdut.xcore.x10}
+
+test ring-4 {the same ring through a subcircuit} -body {
+    paths [lipod::ring_devices [lipod::read_netlist $core] str core_schematic]
+} -result {xdut.xcore.xring_str.xmp0 xdut.xcore.xring_str.xmn0a xdut.xcore.xring_str.xmn0b xdut.xcore.xring_str.xmp3 xdut.xcore.xring_str.xmna2}
+
+test ring-5 {an unknown ring fails} -body {
+    lipod::ring_devices [lipod::read_netlist $core] fresh
+} -returnCodes error -match glob -result {*neither ref nor str*}
+
+test totals-1 {counts and summed widths, in um whatever the unit} -body {
+    set cells [lipod::read_netlist $core]
+    list [lipod::device_totals [lipod::ring_devices $cells str]] \
+         [lipod::device_totals [lipod::ring_devices $cells ref]]
+} -result {{nfet_count 3 pfet_count 2 nfet_w_um 6.6 pfet_w_um 11.2} {nfet_count 2 pfet_count 0 nfet_w_um 3.8 pfet_w_um 0.0}}
+
+test totals-2 {the flat and the hierarchical ring agree} -body {
+    set cells [lipod::read_netlist $core]
+    lipod::check_totals [lipod::device_totals [lipod::ring_devices $cells str]] \
+                        [lipod::device_totals [lipod::ring_devices $cells str core_schematic]]
+} -result {nfet_count 3 pfet_count 2 nfet_w_um 6.6 pfet_w_um 11.2}
+
+test totals-3 {a missing device fails the check} -body {
+    set cells [lipod::read_netlist $core]
+    set found [lipod::device_totals [lrange [lipod::ring_devices $cells str] 1 end]]
+    lipod::check_totals $found [lipod::device_totals [lipod::ring_devices $cells str]]
+} -returnCodes error -match glob -result {*pfet_count 1 found, 2 in the schematic*}
+
+test totals-4 {a width that differs fails the check} -body {
+    set cells [lipod::read_netlist $core]
+    set expected [lipod::device_totals [lipod::ring_devices $cells str]]
+    dict set expected nfet_w_um 6.7
+    lipod::check_totals [lipod::device_totals [lipod::ring_devices $cells str]] $expected
+} -returnCodes error -match glob -result {*nfet_w_um 6.6 found, 6.7*}
+
 test lines-1 {nfets gain and pfets lose the shift, added to the kit value} -body {
     set devices [list \
         [dict create path xdut.xstress.xm1 model sky130_fd_pr__pfet_01v8 nets {}] \

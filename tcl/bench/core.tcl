@@ -56,8 +56,7 @@ switch -- $mode {
     trim {
         # One reference-ring device's delvto is printed before and after the
         # search, to show that the mismatch sample holds across codes.
-        set cells [lipod::bench::netlist_cells]
-        set probe [lindex [lipod::kit_devices $cells lipod_ring xdut.xcore.xring_ref] 0]
+        set probe [lindex [dict get [lipod::bench::ring_devices ref] devices] 0]
         set parameter [lipod::inner_parameter $probe]
         lipod::bench::command "let probe_before = $parameter"
         set trim [lipod::bench::trim $stop $from 0]

@@ -53,26 +53,19 @@ set current [expr {0.5 * ($i_ref + $i_str)}]
 # ----------------------------------------------------------------------------
 # Noise of the inverter devices
 # ----------------------------------------------------------------------------
-# The sizes are those of the ring's first inverter stage in the netlist.
+# The sizes are those of the stress ring's first inverter stage (drains on
+# ring1), found by connectivity, so an extracted core serves as well.
 
-set cells [lipod::bench::netlist_cells]
-if {![dict exists $cells lipod_ring]} {
-    error "lipod: lipod_ring is not in [dict get $corner netlist]" {} {LIPOD NETLIST}
-}
 set sizes [dict create]
-foreach element [lindex [dict get $cells lipod_ring] 1] {
-    set name [lindex $element 0]
-    if {$name in {xmn1 xmp1}} {
-        set words {}
-        foreach word $element {
-            if {[string first = $word] > 0} { lappend words $word }
-        }
-        dict set sizes $name [join $words]
-    }
+foreach device [dict get [lipod::bench::ring_devices str] devices] {
+    set drain [lipod::core_net [lindex [dict get $device nets] 0] xdut.xcore]
+    if {$drain ne "xring_str_ring1"} continue
+    set kind [expr {[string match *nfet* [dict get $device model]] ? "nfet" : "pfet"}]
+    dict set sizes $kind [join [lmap {key value} [dict get $device params] {string cat $key = $value}]]
 }
-foreach name {xmn1 xmp1} {
-    if {![dict exists $sizes $name]} {
-        error "lipod: lipod_ring has no device $name" {} {LIPOD NETLIST}
+foreach kind {nfet pfet} {
+    if {![dict exists $sizes $kind]} {
+        error "lipod: the stress ring has no $kind on ring1" {} {LIPOD NETLIST}
     }
 }
 
@@ -80,8 +73,8 @@ set out_n [file join $dir noise_n.txt]
 set out_p [file join $dir noise_p.txt]
 file delete -force $out_n $out_p
 set noise_deck [lipod::bench::write_deck "lipod jitter noise" [dict create \
-    <NFET> [dict get $sizes xmn1] \
-    <PFET> [dict get $sizes xmp1] \
+    <NFET> [dict get $sizes nfet] \
+    <PFET> [dict get $sizes pfet] \
     <VDD> $vdd \
     <CURRENT> [format %.6g $current] \
     <OUT_N> $out_n \

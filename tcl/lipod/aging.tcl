@@ -3,7 +3,89 @@
 # ----------------------------------------------------------------------------
 
 namespace eval ::lipod {
-    namespace export aging_save aging_lines
+    namespace export aging_save aging_lines ring_devices device_totals
+}
+
+# ----------------------------------------------------------------------------
+# Ring devices by connectivity
+# ----------------------------------------------------------------------------
+# signoff renumbers the devices of an extracted cell and keeps only its net
+# names, flattened with underscores (xring_str/ring0 becomes xring_str_ring0),
+# so a ring's devices are found by their nets. A ring device has its drain or
+# source on one of the ring's nets: stage nodes, NAND stack and buffers
+# (xring_<ring>_*), the tap and the two outputs. The header and the clamp sit
+# on the rail, which is left out, and the trim units on the tap are left out
+# by their gates, which the bank drives.
+
+proc ::lipod::core_net {net prefix} {
+    if {[string match $prefix.* $net]} {
+        set net [string range $net [string length $prefix.] end]
+    }
+    return [string map {. _} $net]
+}
+
+proc ::lipod::ring_devices {cells ring {core lipod_core} {prefix xdut.xcore}} {
+    if {$ring ni {ref str}} {
+        error "lipod: ring '$ring' is neither ref nor str" {} {LIPOD ARGS}
+    }
+    set picked {}
+    foreach device [kit_devices $cells $core $prefix] {
+        lassign [dict get $device nets] drain gate source
+        set drain  [core_net $drain $prefix]
+        set gate   [core_net $gate $prefix]
+        set source [core_net $source $prefix]
+        if {[string match xtrim_${ring}_* $gate]} continue
+        foreach net [list $drain $source] {
+            if {$net in [list tap_$ring ${ring}_a ${ring}_b] || [string match xring_${ring}_* $net]} {
+                lappend picked $device
+                break
+            }
+        }
+    }
+    return $picked
+}
+
+# Count and summed width of the nfets and pfets of a device list, in um. A
+# width in metres (below 1e-3) is taken as such.
+
+proc ::lipod::device_totals {devices} {
+    set totals [dict create nfet_count 0 pfet_count 0 nfet_w_um 0.0 pfet_w_um 0.0]
+    foreach device $devices {
+        set kind [expr {[string match *nfet* [dict get $device model]] ? "nfet" : "pfet"}]
+        set params [dict get $device params]
+        if {![dict exists $params w]} {
+            error "lipod: device [dict get $device path] has no width" {} {LIPOD NETLIST}
+        }
+        set width [string trimright [string tolower [dict get $params w]] u]
+        if {![string is double -strict $width]} {
+            error "lipod: width '[dict get $params w]' of [dict get $device path] is not a number" {} {LIPOD NETLIST}
+        }
+        if {$width < 1e-3} { set width [expr {$width * 1e6}] }
+        set multiplier 1
+        foreach key {mult m} {
+            if {[dict exists $params $key]} { set multiplier [expr {$multiplier * [dict get $params $key]}] }
+        }
+        dict incr totals ${kind}_count
+        dict set totals ${kind}_w_um [expr {[dict get $totals ${kind}_w_um] + $width * $multiplier}]
+    }
+    return $totals
+}
+
+# The devices found must be the schematic's ring, to the device and to the
+# nanometre of summed width.
+
+proc ::lipod::check_totals {found expected} {
+    foreach key {nfet_count pfet_count} {
+        if {[dict get $found $key] != [dict get $expected $key]} {
+            error "lipod: $key [dict get $found $key] found, [dict get $expected $key] in the schematic" {} {LIPOD NETLIST}
+        }
+    }
+    foreach key {nfet_w_um pfet_w_um} {
+        if {abs([dict get $found $key] - [dict get $expected $key]) > 1e-3} {
+            error "lipod: $key [dict get $found $key] found, [dict get $expected $key] in the schematic" {} {LIPOD NETLIST}
+        }
+    }
+    return $found
 }
 
 # ----------------------------------------------------------------------------

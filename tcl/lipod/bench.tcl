@@ -69,7 +69,9 @@ proc ::lipod::bench::write_deck {title fields {fixture bench/whole.cir} {name li
     puts $out ".include [dict get $corner header]"
     puts $out ".include [dict get $corner netlist]"
     puts $out ".include [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd spice sky130_fd_sc_hd.spice]"
-    foreach level {lipod_core lipod_top} {
+    set levels lipod_top
+    if {![dict exists [netlist_cells 0] lipod_core]} { set levels {lipod_core lipod_top} }
+    foreach level $levels {
         puts $out ".include [file join $root spice $level.spice]"
     }
     puts $out $text
@@ -116,12 +118,35 @@ proc ::lipod::bench::ring_deck {title} {
 # Subcircuits of signoff's netlist of the leaf cells, as lipod::read_netlist
 # gives them.
 
-proc ::lipod::bench::netlist_cells {} {
+proc ::lipod::bench::netlist_cells {{with_core 1}} {
     variable corner
     set channel [open [dict get $corner netlist] r]
     set cells [::lipod::read_netlist [read $channel]]
     close $channel
+    if {$with_core && ![dict exists $cells lipod_core]} {
+        set channel [open [file join $::lipod::bench::root spice lipod_core.spice] r]
+        set cells [dict merge $cells [::lipod::read_netlist [read $channel]]]
+        close $channel
+    }
     return $cells
+}
+
+# One ring's devices in signoff's netlist, found by connectivity and held
+# against the ring's own schematic (count and summed width of each type).
+
+proc ::lipod::bench::ring_devices {ring} {
+    variable root
+    set found [::lipod::ring_devices [netlist_cells] $ring]
+    set path [file join $root build xschem lipod_ring.spice]
+    if {![file readable $path]} {
+        error "lipod: $path cannot be read" {} {LIPOD ENV}
+    }
+    set channel [open $path r]
+    set schematic [::lipod::read_netlist [read $channel]]
+    close $channel
+    set expected [::lipod::device_totals [::lipod::kit_devices $schematic lipod_ring x]]
+    set totals [::lipod::check_totals [::lipod::device_totals $found] $expected]
+    return [dict create devices $found totals $totals]
 }
 
 # ----------------------------------------------------------------------------
@@ -162,7 +187,7 @@ proc ::lipod::bench::command {text} {
         if {[string trim $line] eq "@@lipod-end@@"} break
         puts $log $line
         lappend output $line
-        if {[regexp -nocase {^\s*(error|fatal)\b|singular matrix|timestep too small|doAnalyses: TRAN} $line]} {
+        if {[regexp -nocase {^\s*(error|fatal)\y|singular matrix|timestep too small|doAnalyses: TRAN} $line]} {
             close $log
             error "lipod: ngspice reported '$line' during '$text'" {} {LIPOD RUN}
         }
@@ -288,4 +313,5 @@ proc ::lipod::bench::figure {name value} {
         error "lipod: figure $name is '$value'" {} {LIPOD RUN}
     }
     puts [format "%s = %.6g" $name $value]
+    flush stdout
 }

@@ -68,8 +68,9 @@ proc ::lipod::read_netlist {text} {
 # Kit devices
 # ----------------------------------------------------------------------------
 # Walks down from one subcircuit and lists every kit MOS below it, with its
-# ngspice instance path (prefix plus the X names on the way) and the nets of
-# its terminals, named as nets of the top subcircuit where they reach it.
+# ngspice instance path (prefix plus the X names on the way), the nets of its
+# terminals, named as nets of the top subcircuit where they reach it, and its
+# instance parameters.
 
 proc ::lipod::kit_devices {cells top prefix} {
     if {![dict exists $cells $top]} {
@@ -102,7 +103,11 @@ proc ::lipod::_walk {cells name path map} {
             }
         }
         if {[regexp {^sky130_fd_pr__([np]fet_\w+)$} $model]} {
-            lappend found [dict create path "$path.$instance" model $model nets $nets]
+            set params [dict create]
+            foreach word $element {
+                if {[regexp {^([^=]+)=(.*)$} $word -> key value]} { dict set params $key $value }
+            }
+            lappend found [dict create path "$path.$instance" model $model nets $nets params $params]
         } elseif {[dict exists $cells $model]} {
             lassign [dict get $cells $model] inner_ports
             if {[llength $inner_ports] != [llength $nets]} {
@@ -134,7 +139,7 @@ proc ::lipod::run_ngspice {deck log} {
     set output [read $channel]
     close $channel
     foreach line [split $output \n] {
-        if {[regexp -nocase {^\s*error\b|fatal|singular matrix|timestep too small} $line]} {
+        if {[regexp -nocase {^\s*error\y|fatal|singular matrix|timestep too small} $line]} {
             error "lipod: ngspice reported '$line' on $deck, see $log" {} {LIPOD RUN}
         }
     }
