@@ -12,7 +12,7 @@ CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 
 .PHONY: all netlists cosim block odometer crossings test test-tcl test-rtl logic-reset signoff clean
 
-all: netlists cosim
+all: netlists cosim layout
 
 # ----------------------------------------------------------------------------
 # Leaf cell netlists
@@ -38,6 +38,37 @@ $(COSIM): rtl/lipod_count.sv sim/lipod_count_cosim.v
 	@rm -rf build/cosim && mkdir -p build/cosim
 	cd build/cosim && ngspice vlnggen -- -Wall ../../sim/lipod_count_cosim.v ../../rtl/lipod_count.sv
 	@test -s $@
+
+# ----------------------------------------------------------------------------
+# Drawn core
+# ----------------------------------------------------------------------------
+# layout draws the core in Magic and builds its flat LVS schematic. plot
+# renders the committed picture of the layout into doc/.
+
+MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+PYTHON_EXE ?= python3
+LAYOUT     := build/layout/lipod_core.gds
+LVS        := build/lvs/lipod_core.spice
+CORE_CELLS := lipod_ring lipod_trim lipod_header
+
+.PHONY: layout lvs plot
+
+layout: $(LAYOUT) $(LVS)
+
+$(LAYOUT): layout/lipod_core.tcl $(wildcard layout/lipod_blocks.tcl)
+	@mkdir -p build/layout && rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/lipod_core.tcl > build/layout/magic.log 2>&1 \
+	    || { tail -20 build/layout/magic.log; exit 1; }
+	@test -s $@ || { tail -20 build/layout/magic.log; exit 1; }
+
+lvs: $(LVS)
+
+$(LVS): tcl/lvs_netlist.tcl spice/lipod_core.spice $(CORE_CELLS:%=build/xschem/%.spice)
+	@mkdir -p build/lvs
+	tclsh tcl/lvs_netlist.tcl lipod_core $@ $(CORE_CELLS:%=build/xschem/%.spice) spice/lipod_core.spice
+
+plot: $(LAYOUT)
+	$(PYTHON_EXE) layout/lipod_plot.py $(LAYOUT) doc/lipod_core_layout.png
 
 # ----------------------------------------------------------------------------
 # Block testbenches
