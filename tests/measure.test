@@ -75,6 +75,51 @@ test worst-3 {a garbled value fails} -body {
     lipod::worst {0.1 x}
 } -returnCodes error -match glob -result {*not a number*}
 
+# Edges of a ring whose period swings by a tenth of a percent once a beat,
+# against an even stress ring with a gap of exactly 1/20.
+proc pulled_edges {count period swing beat_cycles} {
+    set edges {}
+    set time 0.0
+    for {set cycle 0} {$cycle < $count} {incr cycle} {
+        lappend edges $time
+        set time [expr {$time + $period * (1.0 + $swing * sin(2.0 * acos(-1) * $cycle / $beat_cycles))}]
+    }
+    return $edges
+}
+
+proc even_edges {count period} {
+    set edges {}
+    for {set cycle 0} {$cycle < $count} {incr cycle} {
+        lappend edges [expr {$cycle * $period}]
+    }
+    return $edges
+}
+
+test beat-1 {whole beats of two even rings} -body {
+    set reference [even_edges 61 1.0]
+    set stress    [even_edges 61 1.25]
+    lipod::beat_window $reference $stress 0.0
+} -result 60.0
+
+test beat-2 {less than one beat gives no window} -body {
+    lipod::beat_window [even_edges 21 1.0] [even_edges 21 1.02] 0.0
+} -result {}
+
+test beat-3 {whole beats cancel the pulling that part of a beat shows} -body {
+    set reference [pulled_edges 140 1.0 0.01 20]
+    set stress    [even_edges 140 [expr {20.0 / 19.0}]]
+    set until [lipod::beat_window $reference $stress 0.0]
+    set whole [lmap edge $reference { if {$edge <= $until} { set edge } else continue }]
+    set part  [lrange $reference 0 10]
+    set gap_whole [expr {1.0 - [lipod::mean_period $whole] * 19.0 / 20.0}]
+    set gap_part  [expr {1.0 - [lipod::mean_period $part] * 19.0 / 20.0}]
+    list [expr {abs($gap_whole - 0.05) < 0.0015}] [expr {abs($gap_part - 0.05) > 0.004}]
+} -result {1 1}
+
+test beat-4 {a ring with too few edges fails} -body {
+    lipod::beat_window {0 1} {0 1.1 2.2 3.3} 0.0
+} -returnCodes error -match glob -result {*too few cycles*}
+
 test wave-1 {a wrdata file is read back} -setup {
     set path [makeFile "0 0.0\n1e-10 0.9\n2e-10 1.8\n" wave.txt]
 } -body {

@@ -58,4 +58,44 @@ test search-6 {a failed simulation fails the search} -body {
     lipod::trim_search {apply {{code} {return garbled}}}
 } -returnCodes error -match glob -result {*gave 'garbled'*}
 
+test miss-1 {a centred sample is no miss} -body {
+    lipod::trim_miss [lipod::trim_search {gap 0.025 0.0012 0.0}]
+} -result {}
+
+test miss-2 {code 0 already above 110 is a low-side miss with its count kept} -body {
+    set found [lipod::trim_search {gap 0.0085 0.0012 0.0}]
+    list [lipod::trim_miss $found] [dict get $found code] [format %.1f [dict get $found n]]
+} -result {low 0 117.6}
+
+test miss-3 {code 0 just inside 110 is no miss} -body {
+    lipod::trim_miss [lipod::trim_search {gap 0.0092 0.0012 0.0}]
+} -result {}
+
+test miss-4 {a stress ring faster at code 0 is a low-side miss} -body {
+    set found [lipod::trim_search {gap -0.002 0.0012 0.0}]
+    list [lipod::trim_miss $found] [dict get $found n]
+} -result {low none}
+
+test miss-5 {a sample short of 90 at code 31 is a high-side miss} -body {
+    set found [lipod::trim_search {gap 0.05 0.0012 0.0}]
+    list [lipod::trim_miss $found] [dict get $found code]
+} -result {high 31}
+
+test miss-6 {a step across the whole window is a step miss} -body {
+    lipod::trim_miss [lipod::trim_search {gap 0.025 0.0040 0.0}]
+} -result step
+
+test miss-7 {the window is read from the limits given} -body {
+    set found [lipod::trim_search {gap 0.0085 0.0012 0.0}]
+    lipod::trim_miss $found 80 120
+} -result {}
+
+test miss-8 {limits in the wrong order fail} -body {
+    lipod::trim_miss [lipod::trim_search {gap 0.025 0.0012 0.0}] 110 90
+} -returnCodes error -match glob -result {*is empty*}
+
+test miss-9 {a garbled result fails} -body {
+    lipod::trim_miss {code 3}
+} -returnCodes error -match glob -result {*has no gaps*}
+
 cleanupTests

@@ -98,7 +98,7 @@ C {lab_pin.sym} 30 -970 0 1 {name=l18 sig_type=std_logic lab=vss}
 T {estimated wire load} 0 -960 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 -1000 0 0 {name=MU0_0
 W=0.42
-L=0.24
+L=0.30
 nf=1
 mult=1
 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
@@ -114,7 +114,7 @@ C {lab_pin.sym} 220 -1030 0 1 {name=l19 sig_type=std_logic lab=tap}
 C {lab_pin.sym} 180 -1000 0 0 {name=l20 sig_type=std_logic lab=gate0}
 C {lab_pin.sym} 220 -970 0 1 {name=l21 sig_type=std_logic lab=tap}
 C {lab_pin.sym} 220 -1000 0 1 {name=l22 sig_type=std_logic lab=vss}
-T {L 0.24: 0.5 fF switched, 0.12 % step} 290 -1010 0 0 0.15 0.15 {}
+T {L 0.30: about 0.6 fF switched, 0.09 % step} 290 -1010 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} -300 -820 0 0 {name=MPI1
 W=0.84
 L=0.15
@@ -197,7 +197,7 @@ C {lab_pin.sym} 30 -710 0 1 {name=l40 sig_type=std_logic lab=vss}
 T {estimated wire load} 0 -700 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 -740 0 0 {name=MU1_0
 W=0.42
-L=0.24
+L=0.30
 nf=1
 mult=1
 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
@@ -215,7 +215,7 @@ C {lab_pin.sym} 220 -710 0 1 {name=l43 sig_type=std_logic lab=tap}
 C {lab_pin.sym} 220 -740 0 1 {name=l44 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 340 -740 0 0 {name=MU1_1
 W=0.42
-L=0.24
+L=0.30
 nf=1
 mult=1
 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
@@ -313,7 +313,7 @@ C {lab_pin.sym} 30 -450 0 1 {name=l66 sig_type=std_logic lab=vss}
 T {estimated wire load} 0 -440 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 -480 0 0 {name=MU2_0
 W=0.42
-L=0.24
+L=0.30
 nf=1
 mult=1
 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
@@ -331,7 +331,7 @@ C {lab_pin.sym} 220 -450 0 1 {name=l69 sig_type=std_logic lab=tap}
 C {lab_pin.sym} 220 -480 0 1 {name=l70 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 340 -480 0 0 {name=MU2_1
 W=0.42
-L=0.24
+L=0.30
 nf=1
 mult=1
 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
@@ -349,7 +349,7 @@ C {lab_pin.sym} 360 -450 0 1 {name=l73 sig_type=std_logic lab=tap}
 C {lab_pin.sym} 360 -480 0 1 {name=l74 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 480 -480 0 0 {name=MU2_2
 W=0.42
-L=0.24
+L=0.30
 nf=1
 mult=1
 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
@@ -367,7 +367,7 @@ C {lab_pin.sym} 500 -450 0 1 {name=l77 sig_type=std_logic lab=tap}
 C {lab_pin.sym} 500 -480 0 1 {name=l78 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 620 -480 0 0 {name=MU2_3
 W=0.42
-L=0.24
+L=0.30
 nf=1
 mult=1
 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
@@ -465,7 +465,7 @@ C {lab_pin.sym} 30 -190 0 1 {name=l100 sig_type=std_logic lab=vss}
 T {estimated wire load} 0 -180 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 -220 0 0 {name=MU3_0
 W=0.42
-L=0.24
+L=0.30
 nf=1
 mult=1
 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
@@ -483,7 +483,7 @@ C {lab_pin.sym} 220 -190 0 1 {name=l103 sig_type=std_logic lab=tap}
 C {lab_pin.sym} 220 -220 0 1 {name=l104 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 340 -220 0 0 {name=MU3_1
 W=0.42
-L=0.24
+L=0.30
 nf=1
 mult=1
 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
@@ -501,7 +501,7 @@ C {lab_pin.sym} 360 -190 0 1 {name=l107 sig_type=std_logic lab=tap}
 C {lab_pin.sym} 360 -220 0 1 {name=l108 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 480 -220 0 0 {name=MU3_2
 W=0.42
-L=0.24
+L=0.30
 nf=1
 mult=1
 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
@@ -519,7 +519,7 @@ C {lab_pin.sym} 500 -190 0 1 {name=l111 sig_type=std_logic lab=tap}
 C {lab_pin.sym} 500 -220 0 1 {name=l112 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 620 -220 0 0 {name=MU3_3
 W=0.42
-L=0.24
+L=0.30
 nf=1
 mult=1
 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
@@ -537,7 +537,7 @@ C {lab_pin.sym} 640 -190 0 1 {name=l115 sig_type=std_logic lab=tap}
 C {lab_pin.sym} 640 -220 0 1 {name=l116 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 760 -220 0 0 {name=MU3_4
 W=0.42
-L=0.24
+L=0.30
 nf=1
 mult=1
 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
@@ -555,7 +555,7 @@ C {lab_pin.sym} 780 -190 0 1 {name=l119 sig_type=std_logic lab=tap}
 C {lab_pin.sym} 780 -220 0 1 {name=l120 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 900 -220 0 0 {name=MU3_5
 W=0.42
-L=0.24
+L=0.30
 nf=1
 mult=1
 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
@@ -573,7 +573,7 @@ C {lab_pin.sym} 920 -190 0 1 {name=l123 sig_type=std_logic lab=tap}
 C {lab_pin.sym} 920 -220 0 1 {name=l124 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1040 -220 0 0 {name=MU3_6
 W=0.42
-L=0.24
+L=0.30
 nf=1
 mult=1
 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
@@ -591,7 +591,7 @@ C {lab_pin.sym} 1060 -190 0 1 {name=l127 sig_type=std_logic lab=tap}
 C {lab_pin.sym} 1060 -220 0 1 {name=l128 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1180 -220 0 0 {name=MU3_7
 W=0.42
-L=0.24
+L=0.30
 nf=1
 mult=1
 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
@@ -690,7 +690,7 @@ C {lab_pin.sym} 30 70 0 1 {name=l150 sig_type=std_logic lab=vss}
 T {estimated wire load} 0 80 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 40 0 0 {name=MU4_0
 W=0.42
-L=0.24
+L=0.30
 nf=1
 mult=1
 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
@@ -708,7 +708,7 @@ C {lab_pin.sym} 220 70 0 1 {name=l153 sig_type=std_logic lab=tap}
 C {lab_pin.sym} 220 40 0 1 {name=l154 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 340 40 0 0 {name=MU4_1
 W=0.42
-L=0.24
+L=0.30
 nf=1
 mult=1
 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
@@ -726,7 +726,7 @@ C {lab_pin.sym} 360 70 0 1 {name=l157 sig_type=std_logic lab=tap}
 C {lab_pin.sym} 360 40 0 1 {name=l158 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 480 40 0 0 {name=MU4_2
 W=0.42
-L=0.24
+L=0.30
 nf=1
 mult=1
 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
@@ -744,7 +744,7 @@ C {lab_pin.sym} 500 70 0 1 {name=l161 sig_type=std_logic lab=tap}
 C {lab_pin.sym} 500 40 0 1 {name=l162 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 620 40 0 0 {name=MU4_3
 W=0.42
-L=0.24
+L=0.30
 nf=1
 mult=1
 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
@@ -762,7 +762,7 @@ C {lab_pin.sym} 640 70 0 1 {name=l165 sig_type=std_logic lab=tap}
 C {lab_pin.sym} 640 40 0 1 {name=l166 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 760 40 0 0 {name=MU4_4
 W=0.42
-L=0.24
+L=0.30
 nf=1
 mult=1
 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
@@ -780,7 +780,7 @@ C {lab_pin.sym} 780 70 0 1 {name=l169 sig_type=std_logic lab=tap}
 C {lab_pin.sym} 780 40 0 1 {name=l170 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 900 40 0 0 {name=MU4_5
 W=0.42
-L=0.24
+L=0.30
 nf=1
 mult=1
 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
@@ -798,7 +798,7 @@ C {lab_pin.sym} 920 70 0 1 {name=l173 sig_type=std_logic lab=tap}
 C {lab_pin.sym} 920 40 0 1 {name=l174 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1040 40 0 0 {name=MU4_6
 W=0.42
-L=0.24
+L=0.30
 nf=1
 mult=1
 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
@@ -816,7 +816,7 @@ C {lab_pin.sym} 1060 70 0 1 {name=l177 sig_type=std_logic lab=tap}
 C {lab_pin.sym} 1060 40 0 1 {name=l178 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1180 40 0 0 {name=MU4_7
 W=0.42
-L=0.24
+L=0.30
 nf=1
 mult=1
 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
@@ -834,7 +834,7 @@ C {lab_pin.sym} 1200 70 0 1 {name=l181 sig_type=std_logic lab=tap}
 C {lab_pin.sym} 1200 40 0 1 {name=l182 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1320 40 0 0 {name=MU4_8
 W=0.42
-L=0.24
+L=0.30
 nf=1
 mult=1
 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
@@ -852,7 +852,7 @@ C {lab_pin.sym} 1340 70 0 1 {name=l185 sig_type=std_logic lab=tap}
 C {lab_pin.sym} 1340 40 0 1 {name=l186 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1460 40 0 0 {name=MU4_9
 W=0.42
-L=0.24
+L=0.30
 nf=1
 mult=1
 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
@@ -870,7 +870,7 @@ C {lab_pin.sym} 1480 70 0 1 {name=l189 sig_type=std_logic lab=tap}
 C {lab_pin.sym} 1480 40 0 1 {name=l190 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1600 40 0 0 {name=MU4_10
 W=0.42
-L=0.24
+L=0.30
 nf=1
 mult=1
 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
@@ -888,7 +888,7 @@ C {lab_pin.sym} 1620 70 0 1 {name=l193 sig_type=std_logic lab=tap}
 C {lab_pin.sym} 1620 40 0 1 {name=l194 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1740 40 0 0 {name=MU4_11
 W=0.42
-L=0.24
+L=0.30
 nf=1
 mult=1
 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
@@ -906,7 +906,7 @@ C {lab_pin.sym} 1760 70 0 1 {name=l197 sig_type=std_logic lab=tap}
 C {lab_pin.sym} 1760 40 0 1 {name=l198 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1880 40 0 0 {name=MU4_12
 W=0.42
-L=0.24
+L=0.30
 nf=1
 mult=1
 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
@@ -924,7 +924,7 @@ C {lab_pin.sym} 1900 70 0 1 {name=l201 sig_type=std_logic lab=tap}
 C {lab_pin.sym} 1900 40 0 1 {name=l202 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 2020 40 0 0 {name=MU4_13
 W=0.42
-L=0.24
+L=0.30
 nf=1
 mult=1
 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
@@ -942,7 +942,7 @@ C {lab_pin.sym} 2040 70 0 1 {name=l205 sig_type=std_logic lab=tap}
 C {lab_pin.sym} 2040 40 0 1 {name=l206 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 2160 40 0 0 {name=MU4_14
 W=0.42
-L=0.24
+L=0.30
 nf=1
 mult=1
 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
@@ -960,7 +960,7 @@ C {lab_pin.sym} 2180 70 0 1 {name=l209 sig_type=std_logic lab=tap}
 C {lab_pin.sym} 2180 40 0 1 {name=l210 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 2300 40 0 0 {name=MU4_15
 W=0.42
-L=0.24
+L=0.30
 nf=1
 mult=1
 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"

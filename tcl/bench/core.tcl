@@ -44,8 +44,18 @@ switch -- $mode {
         }
     }
     zero_shift {
+        # The count at the corner is taken over whole beats, after a short run
+        # that gives the beat's length.
         set trim [lipod::bench::trim $stop $from]
-        set here [lipod::bench::ring_count $stop $from $vdd]
+        set probe [lipod::bench::ring_count $stop $from $vdd]
+        if {![dict exists $probe n]} {
+            error "lipod: the trimmed reference is not faster than the stress ring at this corner" {} {LIPOD RUN}
+        }
+        set long_stop [expr {$from + 1.3 * [dict get $probe n] * [dict get $probe period_ref]}]
+        set here [lipod::bench::ring_count $long_stop $from $vdd 50p 1]
+        if {![dict get $here whole_beats]} {
+            error "lipod: no whole beat fits the run at this corner" {} {LIPOD RUN}
+        }
         lipod::bench::close_session
         set typical [dict get $trim n]
         lipod::bench::figure trim_code  [dict get $trim code]
@@ -70,8 +80,35 @@ switch -- $mode {
         lipod::bench::figure trim_runs    [dict get $trim runs]
         lipod::bench::figure delvto_mv    [expr {$before * 1e3}]
         lipod::bench::figure sample_drift_mv [expr {abs($after - $before) * 1e3}]
-        # A sample whose trim falls short prints the count at code 31, or a
-        # negative count where the reference is trimmed past the stress ring.
+
+        # code-0 gap of the sample
+        set gap0 [dict get $trim gaps 0]
+        lipod::bench::figure gap_code0_pct [expr {$gap0 * 100.0}]
+        if {$gap0 > 0} {
+            lipod::bench::figure n_code0 [expr {1.0 / $gap0}]
+        }
+
+        # miss, named by side
+        switch -- [lipod::trim_miss $trim] {
+            low {
+                if {$gap0 > 0} {
+                    puts [format "trim: low-side miss, code 0 already reads %.2f counts, above 110, and no code can lower it" [expr {1.0 / $gap0}]]
+                } else {
+                    puts "trim: low-side miss, the stress ring is no slower than the reference at code 0, and no code can mend it"
+                }
+            }
+            high {
+                puts [format "trim: high-side miss, code 31 still reads %.2f counts, below 90" [dict get $trim n]]
+            }
+            step {
+                puts [format "trim: step miss, code %d reads %.2f counts, above 110, and the code below reads under 90" \
+                    [dict get $trim code] [dict get $trim n]]
+            }
+        }
+
+        # A low-side miss prints its count at code 0 and a high-side miss its
+        # count at code 31, so the row fails on either. The count is negative
+        # where the reference is trimmed past the stress ring.
         lipod::bench::figure n1 [expr {1.0 / [dict get $trim gap]}]
     }
 }

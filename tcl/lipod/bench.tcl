@@ -67,6 +67,14 @@ proc ::lipod::bench::write_deck {title fields {fixture bench/whole.cir} {name li
     set out [open $deck w]
     puts $out "* $title"
     puts $out ".include [dict get $corner header]"
+    if {[parameter passives_low 0]} {
+        # Passives crossed against the transistors: the kit's low resistor and
+        # capacitor parameters are read after the corner's own, which they
+        # replace, because ngspice keeps the last value of a parameter.
+        set kit [file join $::env(PDK_ROOT) sky130A libs.tech combined continuous]
+        puts $out ".include [file join $kit parameters_res_low.spice]"
+        puts $out ".include [file join $kit parameters_cap_low.spice]"
+    }
     puts $out ".include [dict get $corner netlist]"
     puts $out ".include [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd spice sky130_fd_sc_hd.spice]"
     set levels lipod_top
@@ -229,9 +237,11 @@ proc ::lipod::bench::set_code {code vdd} {
 # Ring count from periods
 # ----------------------------------------------------------------------------
 # Runs one transient to stop and takes both ring periods between from and
-# stop, at half the supply, from the rings' first buffer outputs.
+# stop, at half the supply, from the rings' first buffer outputs. With
+# whole_beats the periods are taken over whole beats only, where one fits,
+# as the count logic takes them.
 
-proc ::lipod::bench::ring_count {stop from vdd {step 20p}} {
+proc ::lipod::bench::ring_count {stop from vdd {step 20p} {whole_beats 0}} {
     variable corner
     command "tran $step $stop"
     set file [file join [dict get $corner dir] rings.txt]
@@ -241,10 +251,20 @@ proc ::lipod::bench::ring_count {stop from vdd {step 20p}} {
     set level [expr {$vdd / 2.0}]
     set edges_ref [::lipod::crossings $times $reference $level rise]
     set edges_str [::lipod::crossings $times $stress $level rise]
-    set period_ref [::lipod::mean_period [_after $edges_ref $from]]
-    set period_str [::lipod::mean_period [_after $edges_str $from]]
+    set used_ref [_after $edges_ref $from]
+    set used_str [_after $edges_str $from]
+    set until {}
+    if {$whole_beats} {
+        set until [::lipod::beat_window $edges_ref $edges_str $from]
+        if {$until ne {}} {
+            set used_ref [_before $used_ref $until]
+            set used_str [_before $used_str $until]
+        }
+    }
+    set period_ref [::lipod::mean_period $used_ref]
+    set period_str [::lipod::mean_period $used_str]
     set result [dict create period_ref $period_ref period_stress $period_str \
-                    gap [expr {1.0 - $period_ref / $period_str}] \
+                    gap [expr {1.0 - $period_ref / $period_str}] whole_beats [expr {$until ne {}}] \
                     edges_ref $edges_ref edges_stress $edges_str]
     if {$period_str > $period_ref} {
         dict set result n [::lipod::count_from_periods $period_ref $period_str]
@@ -260,18 +280,41 @@ proc ::lipod::bench::_after {edges from} {
     return $kept
 }
 
+proc ::lipod::bench::_before {edges until} {
+    set kept {}
+    foreach edge $edges {
+        if {$edge <= $until} { lappend kept $edge }
+    }
+    return $kept
+}
+
 # ----------------------------------------------------------------------------
 # Trim
 # ----------------------------------------------------------------------------
 # The search runs at 1.8 V and 27 C on this corner's process and sample, and
 # the corner's own supply and temperature are set back afterwards.
 
+# Codes 0 and 31 only steer the prediction and run to stop. Every other code
+# is judged over a whole beat, as the count would judge it, so its run is
+# long enough for a count of 140 at the code-0 period; a larger count takes
+# the whole run, which still tells it from 90. Those runs take a 50 ps step,
+# which moves both periods alike and leaves their ratio.
+
 proc ::lipod::bench::trim {stop from {must_reach 1}} {
     variable corner
+    variable beat_stop {}
     conditions 1.8 27
     set found [::lipod::trim_search [list apply {{stop from code} {
         ::lipod::bench::set_code $code 1.8
-        dict get [::lipod::bench::ring_count $stop $from 1.8] gap
+        if {$code in {0 31}} {
+            set run [::lipod::bench::ring_count $stop $from 1.8]
+            if {$code == 0} {
+                set ::lipod::bench::beat_stop [expr {$from + 140 * [dict get $run period_ref]}]
+            }
+        } else {
+            set run [::lipod::bench::ring_count $::lipod::bench::beat_stop $from 1.8 50p 1]
+        }
+        dict get $run gap
     }} $stop $from]]
     if {$must_reach && ![dict get $found reached]} {
         error "lipod: trim reached no count of 90 (code [dict get $found code], gap [dict get $found gap])" {} {LIPOD TRIM}

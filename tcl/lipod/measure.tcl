@@ -3,7 +3,7 @@
 # ----------------------------------------------------------------------------
 
 namespace eval ::lipod {
-    namespace export read_wave crossings mean_period count_from_periods worst
+    namespace export read_wave crossings mean_period beat_window count_from_periods worst
 }
 
 # ----------------------------------------------------------------------------
@@ -86,6 +86,34 @@ proc ::lipod::mean_period {edges {skip 0}} {
         error "lipod: [llength $edges] edges leave too few cycles after skipping $skip" {} {LIPOD WAVE}
     }
     return [expr {([lindex $used end] - [lindex $used 0]) / $cycles}]
+}
+
+# ----------------------------------------------------------------------------
+# Whole beats
+# ----------------------------------------------------------------------------
+# The two rings pull each other's period a little as their phase slips, so a
+# gap taken over part of a beat depends on where the beat was. Returns the
+# end of the longest run of whole beats after from, or an empty string where
+# not even one beat fits. The beat length comes from the mean periods of all
+# edges after from.
+
+proc ::lipod::beat_window {edges_ref edges_stress from} {
+    set reference {}
+    set stress {}
+    foreach edge $edges_ref    { if {$edge >= $from} { lappend reference $edge } }
+    foreach edge $edges_stress { if {$edge >= $from} { lappend stress $edge } }
+    set period_ref [mean_period $reference]
+    set period_stress [mean_period $stress]
+    if {$period_ref == $period_stress} {
+        return {}
+    }
+    set beat [expr {$period_ref * $period_stress / abs($period_stress - $period_ref)}]
+    set span [expr {min([lindex $reference end], [lindex $stress end]) - $from}]
+    set beats [expr {int(floor($span / $beat))}]
+    if {$beats < 1} {
+        return {}
+    }
+    return [expr {$from + $beats * $beat}]
 }
 
 # ----------------------------------------------------------------------------

@@ -3,7 +3,7 @@
 # ----------------------------------------------------------------------------
 
 namespace eval ::lipod {
-    namespace export trim_predict trim_search
+    namespace export trim_predict trim_search trim_miss
 }
 
 # ----------------------------------------------------------------------------
@@ -79,4 +79,41 @@ proc ::lipod::_trim_result {code gaps reached} {
     set gap [dict get $gaps $code]
     set count [expr {$gap > 0 ? 1.0 / $gap : "none"}]
     return [dict create code $code gap $gap n $count reached $reached runs [dict size $gaps] gaps $gaps]
+}
+
+# ----------------------------------------------------------------------------
+# Miss side
+# ----------------------------------------------------------------------------
+# Trim can only slow the reference. A sample whose first code already counts
+# above high, or whose stress ring is no slower there, is a low-side miss
+# that no code mends. A sample still short of low at the last code is a
+# high-side miss, and a step that jumps from below low to above high is a
+# step miss. Returns low, high, step or an empty string.
+
+proc ::lipod::trim_miss {found {low 90} {high 110}} {
+    foreach value [list $low $high] {
+        if {![string is double -strict $value] || $value <= 0} {
+            error "lipod: count limit '$value' is not a positive number" {} {LIPOD ARGS}
+        }
+    }
+    if {$low >= $high} {
+        error "lipod: count window $low to $high is empty" {} {LIPOD ARGS}
+    }
+    foreach key {code gaps reached} {
+        if {![dict exists $found $key]} {
+            error "lipod: trim result has no $key" {} {LIPOD ARGS}
+        }
+    }
+    set gaps [dict get $found gaps]
+    set first [lindex [lsort -integer [dict keys $gaps]] 0]
+    if {[dict get $gaps $first] < 1.0 / $high} {
+        return low
+    }
+    if {![dict get $found reached]} {
+        return high
+    }
+    if {[dict get $gaps [dict get $found code]] < 1.0 / $high} {
+        return step
+    }
+    return {}
 }
