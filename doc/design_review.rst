@@ -140,11 +140,13 @@ The findings are listed in the following table.
        Liberty was to be timed, because the row ran ss at 1.71 V only.
      - high
      - Each process is paired with a Liberty of that process below every
-       supply, at its fastest code-0 period over supply and temperature. The
-       pairings live in ``spice/lipod_timing.spice``.
-     - row ``counter_clock`` at 1.71 and 1.89 V, both temperatures, ss and
-       ff; rows ``logic_setup``, ``logic_hold``, ``logic_pulse`` at every
-       pairing (flow, not built yet)
+       supply, at its fastest code-0 period over supply, temperature and
+       passives (the ss ring is fastest with low MIM). The pairings live in
+       ``spice/lipod_timing.spice``.
+     - rows ``counter_clock`` at 1.71 and 1.89 V, both temperatures, ss and
+       ff, and ``counter_clock_passives`` (ss with low MIM and resistors);
+       rows ``logic_setup``, ``logic_hold``, ``logic_pulse`` at every pairing
+       (flow, not built yet)
    * - R17
      - Trim only slows the reference. With 0.8 % one sigma of ring-to-ring
        gap, about 4 % of ff samples read above 110 at code 0, which no code
