@@ -56,26 +56,28 @@ in quadrature over a group and over both rings (the stress ring's devices
 taken equal to the reference ring's), gives the group's share. These were
 design-time runs of 2026-12-24 on the schematic, outside the benches.
 
-As a check, 15 mismatch samples of the first cut at tt were run with the
-kit's own draws, once with every device drawn and once for each group with
-every other device set back to its nominal ``delvto`` and capacitance.
+As a check, 15 mismatch samples of the first cut and 15 of the resized
+core were run at tt with the kit's own draws, once with every device drawn
+and once for each group with every other device set back to its nominal
+``delvto`` and capacitance.
 
 The contributors to one sigma of the code-0 gap are listed in the following
 table, in % like the gap itself, with each group's share of the variance.
 
-================ ======= =============== ============ ============= ============= =============
-Group            Devices First cut, tt   First cut,   Resized, tt   Resized, ss   Resized, ff
-                 a ring  (share)         tt, samples  (share)       (share)       (share)
-================ ======= =============== ============ ============= ============= =============
-inverter nfets   6       0.608 (72 %)    0.681        0.219 (50 %)  0.224 (45 %)  0.232 (56 %)
-inverter pfets   6       0.331 (21 %)    0.313        0.196 (40 %)  0.224 (45 %)  0.182 (35 %)
-NAND stage       4       0.178 (6 %)     0.128        0.092 (9 %)   0.103 (9 %)   0.088 (8 %)
-output buffers   8       0.013           0.008        0.004         0.011         0.015
-MIMs             7       0.039           0.037        0.031 (1 %)   0.032 (1 %)   0.032 (1 %)
-trim units       31      0.0003          0.0025       0.0001        0.0001        0.0001
-header           2       0.002           0.0026       0.002         not run       not run
-total                    0.716           0.717        0.309         0.335         0.309
-================ ======= =============== ============ ============= ============= =============
+================ ======= ============ ========== ============ ========== ============ ============
+Group            Devices First cut,   First cut, Resized, tt  Resized,   Resized, ss  Resized, ff
+                 a ring  tt (share)   tt,                     tt,        (share)      (share)
+                                      samples                 samples
+================ ======= ============ ========== ============ ========== ============ ============
+inverter nfets   6       0.608 (72 %) 0.681      0.219 (50 %) 0.241      0.224 (45 %) 0.232 (56 %)
+inverter pfets   6       0.331 (21 %) 0.313      0.196 (40 %) 0.183      0.224 (45 %) 0.182 (35 %)
+NAND stage       4       0.178 (6 %)  0.128      0.092 (9 %)  0.065      0.103 (9 %)  0.088 (8 %)
+output buffers   8       0.013        0.008      0.004        0.006      0.011        0.015
+MIMs             7       0.039        0.037      0.031 (1 %)  0.029      0.032 (1 %)  0.032 (1 %)
+trim units       31      0.0003       0.0025     0.0001       0.0039     0.0001       0.0001
+header           2       0.002        0.0026     0.002        0.0039     not run      not run
+total                    0.716        0.717      0.309        0.295      0.335        0.309
+================ ======= ============ ========== ============ ========== ============ ============
 
 The first cut's ss and ff totals were 0.762 % and 0.657 %, with the nfets
 at 68 % and 75 % of the variance. The trim units and the header sit at

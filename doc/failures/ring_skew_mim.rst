@@ -12,3 +12,7 @@ gap of 2.47 % at tt, 2.64 to 2.70 % at ss and 2.25 to 2.31 % at ff. The
 same size must be used for the skew MIM in the assembled core.
 
 Shown by the first tt run of bench/blk_ring.sp (1.8 V, 27 C).
+
+After the mismatch resizing (57 fF ring MIMs, trim units at L 0.30 um) the
+skew MIM is 15 fF (W = L = 2.55 um), which centres the code-0 gap at 2.14 %
+(ff) to 2.51 % (ss) inside the smaller trim range (``doc/mismatch.rst``).

@@ -8,10 +8,13 @@
 # lipod::jitter_counts turns both into the spread of N (tcl/lipod/jitter.tcl
 # holds the equations and what they leave out).
 #
-# The ring's effective charging current is taken as its rail's mean current
-# through the header: with C V charged on M nodes each period and
-# td = T / 2M, I = C V / (2 td) = I_rail. The rail also feeds the two output
-# buffers, so this current is a little high and the estimate a little low.
+# The ring's effective charging current is taken as its rail's mean current:
+# with C V charged on M nodes each period and td = T / 2M,
+# I = C V / (2 td) = I_rail. signoff renumbers the extracted core's devices,
+# so no header current can be probed, and each rail's current is taken as
+# half the vdd current in measure mode. That current also feeds the output
+# buffers, the detector and the dummy clock load, so it is a little high and
+# the estimate a little low.
 
 lappend auto_path [file dirname [file dirname [file normalize [info script]]]]
 package require lipod
@@ -34,21 +37,18 @@ set deck [dict get $run deck]
 set from [dict get $run from]
 set stop [dict get $run stop]
 
-set header_ref {@m.xdut.xcore.xhead_ref.xmphm.msky130_fd_pr__pfet_01v8[id]}
-set header_str {@m.xdut.xcore.xhead_str.xmphm.msky130_fd_pr__pfet_01v8[id]}
 lipod::bench::open_session $deck
-lipod::bench::command "save v(xdut.ref_out) v(xdut.str_out) $header_ref $header_str"
+lipod::bench::command "save v(xdut.ref_out) v(xdut.str_out) i(vvdd)"
 set trim [lipod::bench::trim $stop $from]
 set here [lipod::bench::ring_count $stop $from $vdd]
-set i_ref [expr {abs([lipod::bench::measure "avg $header_ref from=$from to=$stop" i_ref])}]
-set i_str [expr {abs([lipod::bench::measure "avg $header_str from=$from to=$stop" i_str])}]
+set i_vdd [expr {abs([lipod::bench::measure "avg i(vvdd) from=$from to=$stop" i_vdd])}]
 lipod::bench::close_session
 if {![dict exists $here n]} {
     error "lipod: the trimmed reference is not faster than the stress ring at this corner" {} {LIPOD RUN}
 }
 set count   [dict get $here n]
 set period  [expr {0.5 * ([dict get $here period_ref] + [dict get $here period_stress])}]
-set current [expr {0.5 * ($i_ref + $i_str)}]
+set current [expr {0.5 * $i_vdd}]
 
 # ----------------------------------------------------------------------------
 # Noise of the inverter devices

@@ -296,7 +296,7 @@ proc ::lipod::bench::_before {edges until} {
 
 # Codes 0 and 31 only steer the prediction and run to stop. Every other code
 # is judged over a whole beat, as the count would judge it, so its run is
-# long enough for a count of 140 at the code-0 period; a larger count takes
+# long enough for a count of 120 at the code-0 period; a larger count takes
 # the whole run, which still tells it from 90. Those runs take a 50 ps step,
 # which moves both periods alike and leaves their ratio.
 
@@ -309,7 +309,7 @@ proc ::lipod::bench::trim {stop from {must_reach 1}} {
         if {$code in {0 31}} {
             set run [::lipod::bench::ring_count $stop $from 1.8]
             if {$code == 0} {
-                set ::lipod::bench::beat_stop [expr {$from + 140 * [dict get $run period_ref]}]
+                set ::lipod::bench::beat_stop [expr {$from + 120 * [dict get $run period_ref]}]
             }
         } else {
             set run [::lipod::bench::ring_count $::lipod::bench::beat_stop $from 1.8 50p 1]

@@ -35,11 +35,11 @@ The blocks are placed in the files listed in the following table.
 
 | Block        | View         | File                          | Contents |
 |--------------|--------------|-------------------------------|----------|
-| lipod_ring   | xschem leaf  | `xschem/lipod_ring.sch`       | NAND2 enable and six inverters, one 44 fF MIM per node, two equal output buffers, `tap` node |
-| lipod_trim   | xschem leaf  | `xschem/lipod_trim.sch`       | 5-bit binary bank of 31 switched nfet_01v8 units on `tap` |
+| lipod_ring   | xschem leaf  | `xschem/lipod_ring.sch`       | NAND2 enable and six inverters (nfet W 2.2 L 0.40 um, pfet W 5.6 L 0.15 um), one 57 fF MIM per node, two equal output buffers, `tap` node |
+| lipod_trim   | xschem leaf  | `xschem/lipod_trim.sch`       | 5-bit binary bank of 31 switched nfet_01v8 units (W 0.42 L 0.30 um) on `tap` |
 | lipod_header | xschem leaf  | `xschem/lipod_header.sch`     | vdd and vstress PMOS headers, break-before-make, max-rail selector, rail clamp |
 | lipod_beat   | xschem leaf  | `xschem/lipod_beat.sch`       | TSPC sampler, two more TSPC stages, edge detector, reset while meas is low |
-| lipod_core   | SPICE        | `spice/lipod_core.spice`      | both rings and headers, trim bank, 11 fF skew MIM and dummy bank on the stress ring |
+| lipod_core   | SPICE, drawn | `spice/lipod_core.spice`, `layout/lipod_core.tcl` | both rings and headers, trim bank, 15 fF skew MIM and dummy bank on the stress ring |
 | lipod_top    | SPICE        | `spice/lipod_top.spice`       | core, detector, dummy clock load |
 | lipod_count  | SystemVerilog| `rtl/lipod_count.sv`          | run reset, beat synchroniser, 8-cycle blanking, counter, latch, done, ovf |
 
@@ -69,19 +69,59 @@ both rings run from vdd through identical headers. The logic releases its run
 reset on the reference clock, blanks the start-up edges, clears its counter on
 the first accepted beat edge and latches n on the second.
 
-A rising beat edge is accepted only after 8 quiet reference cycles, and any
-rise or fall of the beat restarts that count, so bounce at either beat edge is
-never taken as a beat. The window is the same after reset as after any count.
-The detector moves its outputs just after a rising reference edge, so the
-synchroniser's first stage samples on the falling edge.
+Every rise or fall of the beat opens a 3-cycle window that covers its own
+bounce, and an edge inside it only restarts that window. A rise outside it
+restarts an 8-cycle window and is accepted once 8 cycles have passed since
+the last such rise, after reset as after any count. Two true falls between
+the accepted rises raise ovf, so a beat too fast to count never latches a
+plausible N. The smallest N counted right is 13.75 to 20.75 over beat duties
+of 40 to 60 % (`tb/lipod_count_tb.sv`), below the smallest N in range (about
+23). The detector moves its outputs just after a rising reference edge, so
+the synchroniser's first stage samples on the falling edge.
 
 Trim is set once at 1.8 V and 27 C. The search simulates codes 0 and 31,
 predicts the first code whose N reaches 90 from the ring gap 1/N, which the
-code moves almost linearly, and confirms that code and the one below.
-Firmware converts two counts with the Tcl package in `tcl/lipod`
-(`lipod::shift N1 N2`).
+code moves almost linearly, and confirms that code and the one below. The
+rings pull each other's period a little once a beat, so every confirmed code
+is judged over whole beats, as the count judges it
+(`doc/failures/ring_pulling_window.rst`).
 
-## 4. Results
+Firmware converts two counts with the Tcl package in `tcl/lipod`
+(`lipod::shift N1 N2`). The counter gives N from 8 to 254; 255 is the
+overflow value, and every count the counter cannot give is refused with its
+own message.
+
+## 4. Layout
+
+The core is drawn by one Magic script, `layout/lipod_core.tcl`, which `make
+layout` runs in batch with the kit's magicrc. Devices come from the kit's
+own generators; the script places them from tables of device rows and draws
+every wire. The GDS is build output. The core measures 118.5 x 276.8 um,
+32,801 um2.
+
+![Drawn core](doc/lipod_core_layout.png)
+
+The two rings are one ring cell placed twice, mirrored about a shared vss
+rail, so reference stage k sits directly across from stress stage k. Each
+ring node runs on its own met2 track between met1 and met2 shields tied to
+vss at both ends, and each node's MIM sits over the stage that drives it,
+with the bottom plates on one met3 plate tied to vss. The trim bank and the
+stress ring's dummy bank are one cell placed mirrored beside the two taps,
+and the skew MIM sits at the stress tap. The two headers are one cell
+placed mirrored, each with its clamp, and feed their rings through 3 um
+rails.
+
+`signoff/lipod_core.toml` holds the core alone: DRC in KLayout and Magic,
+LVS against the flat schematic that `make lvs` builds
+(`build/lvs/lipod_core.spice`, without estimated wire loads), the reference
+floor at code 31 on the extracted core, and the layout fault. Extraction
+gives 11 to 15 fF of wiring on each ring node where the schematic estimated
+2 fF, so the extracted rings run about 12 % slower than the schematic.
+Magic also counts the met4 over met3 overlap inside each MIM, about 2 fF on
+a ring node, on top of the MIM model; that error is the same on both rings
+and slows them a little.
+
+## 5. Results
 
 Every figure is after trim and comes from the schematic, with estimated wire
 loads, unless it says otherwise. The core is not drawn yet, so no figure is
@@ -109,7 +149,7 @@ on the trim row.
 | repeatability (stretch) | at most 1 count | **missed**: 2.99 counts (ss), 2.60 (tt); estimate from .noise | schematic, CI run 2026-12-23 |
 | model and logic-flow rows | | not built yet | listed in `signoff/pending` |
 
-## 5. Use
+## 6. Use
 
 `signoff` is a tool that this project needs; it is installed on the design
 machines and in CI. It runs the benches at the corners and holds every figure
@@ -128,34 +168,49 @@ took 1198 s of wall time on 8 cores, 1162 s of it in the sign-off's benches
 netlists with xschem and the d_cosim library with Verilator, runs the Tcl tests (tcltest), the
 count logic's testbench in Icarus, and `signoff run signoff/lipod.toml`.
 
-## 6. Verification
+## 7. Verification
 
 The benches are Tcl command benches that run the whole circuit, as
 transistors with the count logic in d_cosim, in one ngspice session per
-corner and sample (`tcl/bench/`). One session keeps its mismatch sample
-across the trim search, because trim bits are bench sources changed with
-`alter`.
+corner and sample (`tcl/bench/`). The core is simulated as its extracted
+netlist (capacitance only) and the beat detector as its schematic with
+estimated wire loads. One session keeps its mismatch sample across the trim
+search, because trim bits are bench sources changed with `alter`.
 
 Aging is a threshold shift added to the kit's own `delvto` of every device of
-the stress ring, positive on nfets and negative on pfets. ngspice takes a
-changed `delvto` only at the start of an analysis, and d_cosim starts its
-logic afresh with each analysis, so N1 and N2 come from two transients. The
+the stress ring, positive on nfets and negative on pfets. signoff renumbers
+the extracted core's devices, so the stress ring's devices are found by
+their nets (drain or source on a ring node, the NAND stack, a buffer net,
+the tap or an output, with the trim units left out by their gates) and held
+against the ring schematic's count and summed width; the shift bench prints
+both (`aged_nfets`, `aged_pfets`, `aged_w_um`). ngspice takes a changed
+`delvto` only at the start of an analysis, and d_cosim starts its logic
+afresh with each analysis, so N1 and N2 come from two transients. The
 sequence of two measurements without a reset is covered by the logic
 testbench (`tb/lipod_count_tb.sv`).
 
+The slow Liberty is timed at the slow ring's fastest period over supply,
+temperature and passives (`spice/lipod_timing.spice`). The slow process with
+low MIM gives that period, so it is held as its own row,
+`counter_clock_passives`, in `signoff/lipod.toml`.
+
 Repeatability is an estimate and not a simulation of noise in time, which
 ngspice's transient does not have. `tcl/bench/jitter.tcl` takes the trimmed
-count, the ring periods and the ring rail currents from the whole circuit,
-runs `.noise` on the ring's inverter nfet and pfet at that current with the
+count, the ring periods and the vdd current from the whole circuit, runs
+`.noise` on the ring's inverter nfet and pfet at half that current with the
 drain at half the supply (`bench/jitter_noise.cir`), and turns the white and
 flicker parts of their noise into the spread of N over one count window
 (`tcl/lipod/jitter.tcl`, with the equations). Flicker noise is integrated
 from 1 Hz.
 
-The design review of the plan is kept in `doc/design_review.rst`, and each
-design failure met is described in `doc/failures/`.
+Each block's shortest bench was run once outside CI at the corners that the
+ranges allow beyond the three of the sign-off (`make crossings`,
+`doc/crossings.rst`). The mismatch contributors and the 30-sample trim runs
+are in `doc/mismatch.rst`. The design review of the plan is kept in
+`doc/design_review.rst`, and each design failure met is described in
+`doc/failures/`.
 
-## 7. Open items
+## 8. Open items
 
 Items not built or not met are listed in `signoff/pending`, which CI prints.
 These are the real-number model and its rows, the logic's bench around the
