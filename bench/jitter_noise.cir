@@ -25,11 +25,25 @@ xmp dp gp sp sp sky130_fd_pr__pfet_01v8 <PFET>
 
 .control
 set num_threads=1
+* A device that cannot carry the current with its gate at the rail is
+* biased at the rail, where it comes closest.
 dc vgn 0 <VDD> 0.002
-meas dc vg_n when i(vdn)=-<CURRENT>
+meas dc i_n_max find i(vdn) at=<VDD>
+if -i_n_max > <CURRENT>
+  meas dc vg_n when i(vdn)=-<CURRENT>
+else
+  let vg_n = <VDD>
+  print vg_n
+end
 alter vgn dc=vg_n
 dc vgp 0 <VDD> 0.002
-meas dc vg_p when i(vdp)=<CURRENT> fall=1
+meas dc i_p_max find i(vdp) at=0
+if i_p_max > <CURRENT>
+  meas dc vg_p when i(vdp)=<CURRENT> fall=1
+else
+  let vg_p = 0
+  print vg_p
+end
 alter vgp dc=vg_p
 op
 print i(vdn) i(vdp)

@@ -23,3 +23,10 @@ alone needs about seven times the ring power, beyond the power row.
 Longer channels with less MIM capacitance per node keep the frequency and
 power and lower the flicker density as 1/(W L); that is the next attempt.
 The row stands in ``signoff/pending`` with its figure.
+
+Second attempt: the mismatch resizing (nfets W 2.2 L 0.40 um, pfets W 5.6
+L 0.15 um, ``doc/mismatch.rst``) lowers the devices' flicker noise, and the
+estimate on the extracted core falls to 1.53 counts at ss and 1.36 at tt
+(jitter bench, 2026-12-24), still above one count. The bench now takes the
+ring current as half the vdd current, because the extracted core's devices
+cannot be probed by name.

@@ -123,31 +123,42 @@ and slows them a little.
 
 ## 5. Results
 
-Every figure is after trim and comes from the schematic, with estimated wire
-loads, unless it says otherwise. The core is not drawn yet, so no figure is
-extracted. The figures are listed in the following table with the run that
-made each one: "CI run 2026-12-23" is `signoff run signoff/lipod.toml` in the
+Every figure is after trim and, unless it says otherwise, comes from the
+extracted core with the detector's schematic and its estimated wire loads.
+The figures are listed in the following table with the run that made each
+one: "CI run 2026-12-24" is `signoff run signoff/lipod.toml` in the
 clean-clone run of `.ci/run` on that day, with 10 mismatch samples a corner
-on the trim row.
+on the trim row. signoff's table marks these figures "schematic" because
+the detector in the same netlist is its schematic; the core in every one of
+them is the extracted layout. `doc/extraction.rst` sets them against the
+schematic.
 
 | Row | Limit | Figure | Run |
 |-----|-------|--------|-----|
-| function_typical | at most 1.5 counts | 0.57 counts at tt | schematic, CI run 2026-12-23 |
-| function | at most 1.5 counts | 0.92 counts (ff); 0.05 to 0.92 over tt, ss, ff | schematic, CI run 2026-12-23 |
-| startup | at most 50 ns | 15.6 ns (ss) | schematic, CI run 2026-12-23 |
-| ref_slowest | at least 200 MHz | 267.1 MHz (ss, -20 C, 1.71 V, code 31) | schematic, CI run 2026-12-23 |
-| counter_clock | at least 0 % | 3.07 % (ss, 105 C) | schematic, CI run 2026-12-23 |
-| resolution | at least 4 counts | 8 counts (ss, 0.1 % shift) | schematic, CI run 2026-12-23 |
-| accuracy_1pct | at most 0.08 points | 0.018 points (ss, 1 %) | schematic, CI run 2026-12-23 |
-| accuracy_3pct | at most 0.3 points | 0.051 points (ss, 3 %) | schematic, CI run 2026-12-23 |
-| zero_shift | at most 15 % | 7.5 % (ss, 105 C, 1.89 V) | schematic, CI run 2026-12-23 |
-| trim | 90 to 110 counts | **missed**: 67.3 counts (ss sample 8); 90.2 to 99.9 on the other 29 samples | schematic, CI run 2026-12-23 |
-| meas_time | at most 1.5 us | 0.657 us (ss, 105 C, 1.71 V) | schematic, CI run 2026-12-23 |
-| power | at most 2 mW | 1.162 mW (tt) | schematic, CI run 2026-12-23 |
-| logic_reset | at most 0 outputs | 0 unknown outputs | RTL in Icarus, CI run 2026-12-23 |
-| powerdown (stretch) | at most 10 uA | 1.47 uA (ff, 105 C, 1.89 V) | schematic, CI run 2026-12-23 |
-| repeatability (stretch) | at most 1 count | **missed**: 2.99 counts (ss), 2.60 (tt); estimate from .noise | schematic, CI run 2026-12-23 |
+| function_typical | at most 1.5 counts | 0.51 counts at tt | extracted, CI run 2026-12-24 |
+| function | at most 1.5 counts | 0.51 counts (tt); 0.15 to 0.51 over tt, ss, ff | extracted, CI run 2026-12-24 |
+| startup | at most 50 ns | 22.7 ns (ss) | extracted, CI run 2026-12-24 |
+| ref_slowest | at least 200 MHz | 224.4 MHz (ss, 105 C, 1.71 V, code 31) | extracted, CI run 2026-12-24 |
+| counter_clock | at least 0 % | 2.74 % (ff, -20 C, 1.89 V, against 2.15 ns) | extracted, CI run 2026-12-24 |
+| counter_clock_passives | at least 0 % | 3.11 % (ss with low MIM, -20 C, 1.89 V, against 2.70 ns) | extracted, CI run 2026-12-24 |
+| resolution | at least 4 counts | 7 counts (tt, 0.1 % shift) | extracted, CI run 2026-12-24 |
+| accuracy_1pct | at most 0.08 points | 0.027 points (ff, 1 %) | extracted, CI run 2026-12-24 |
+| accuracy_3pct | at most 0.3 points | 0.074 points (ss, 3 %) | extracted, CI run 2026-12-24 |
+| zero_shift | at most 15 % | 4.76 % (ss, 105 C, 1.89 V) | extracted, CI run 2026-12-24 |
+| trim | 90 to 110 counts | 90.26 to 96.87 counts over 30 samples (worst ss sample 7) | extracted, CI run 2026-12-24 |
+| meas_time | at most 1.5 us | 0.507 us (ss, 105 C, 1.71 V) | extracted, CI run 2026-12-24 |
+| power | at most 2 mW | 1.593 mW (tt) | extracted, CI run 2026-12-24 |
+| logic_reset | at most 0 outputs | 0 unknown outputs | RTL in Icarus, CI run 2026-12-24 |
+| powerdown (stretch) | at most 10 uA | 1.47 uA (ff, 105 C, 1.89 V) | extracted, CI run 2026-12-24 |
+| repeatability (stretch) | at most 1 count | **missed**: 1.53 counts (ss), 1.36 (tt); 1.34 (ff) after the noise deck was mended; estimate from .noise | extracted, CI run 2026-12-24; ff from the jitter bench alone the same day |
+| core alone, ref_floor | at least 200 MHz | 243.1 MHz (ss); 317.0 (tt), 388.3 (ff) | extracted, `signoff run signoff/lipod_core.toml`, CI run 2026-12-24 |
+| core DRC and LVS | zero errors, match | DRC clean in KLayout and Magic, LVS matched (455 devices) | `signoff run signoff/lipod_core.toml`, CI run 2026-12-24 |
 | model and logic-flow rows | | not built yet | listed in `signoff/pending` |
+
+The 30 mismatch samples at ss and at ff run once outside CI, on the
+schematic with the earlier 40 ns trim windows, gave N1 of 90.07 to 98.59
+with one sigma of the code-0 gap at 0.36 % (ss) and 0.32 % (ff)
+(`doc/mismatch.rst`).
 
 ## 6. Use
 
@@ -162,11 +173,37 @@ Two commands do all the set-up and the work:
     make odometer    # trim, N1, a 1 % threshold step on the stress ring, N2, and df/f at tt
     make test        # builds from source, runs every test and the whole sign-off
 
-`make test` is what `.ci/run` calls. The clean-clone CI run of 2026-12-23
-took 1198 s of wall time on 8 cores, 1162 s of it in the sign-off's benches
-(its last run; an earlier one the same day took 1360 s). It builds the leaf
-netlists with xschem and the d_cosim library with Verilator, runs the Tcl tests (tcltest), the
-count logic's testbench in Icarus, and `signoff run signoff/lipod.toml`.
+`make odometer` prints each step as it is reached, on the extracted core:
+
+    $ make odometer
+      trim code                                          13
+      N1                                                 90
+      aging step on the stress ring (mV of threshold)    5.71359
+      N2                                                 49
+      stress frequency shift from the ring periods (%)   -0.949965
+      df/f from N1 and N2 (%)                            -0.940151
+
+    shift tt shift_pct=1.0: aged_nfets=12, aged_pfets=12, aged_w_um=75.32, trim_code=13, n1=90, ...
+    row resolution, met on the schematic: 41 counts (at least 4) at tt shift_pct=1.0
+    ...
+
+This output is that of a run on 2026-12-24. Each step line appears as the
+step ends, the first after a few minutes. signoff's summary line says
+"on the schematic" because the beat detector is simulated from its
+schematic; the core is the extracted one.
+
+`make test` is what `.ci/run` calls. It builds the leaf netlists with
+xschem, the d_cosim library with Verilator, the core's GDS with Magic and
+its flat LVS schematic, runs the Tcl tests (tcltest), the count logic's
+testbench in Icarus, and `signoff run` on `signoff/lipod.toml` and
+`signoff/lipod_core.toml`. The clean-clone CI run of 2026-12-24 took
+4026 s of wall time on 8 cores, with two more design runs sharing the
+machine for part of it, against the 30 minutes aimed at. The extracted core
+simulates about 1.7 times slower than the schematic, and the trim row's 30
+searches and the nine shift runs take most of the time. In that run the
+jitter bench failed at ff (the inverter's nfet could not carry the estimated
+ring current with its gate at the rail), which signoff reports as a note on
+the stretch row; the noise deck now biases such a device at the rail.
 
 ## 7. Verification
 
@@ -213,10 +250,11 @@ are in `doc/mismatch.rst`. The design review of the plan is kept in
 ## 8. Open items
 
 Items not built or not met are listed in `signoff/pending`, which CI prints.
-These are the real-number model and its rows, the logic's bench around the
-model and its flow rows, the system-clock wrapper, the drawn core, and three
-of the four planted faults. Two rows are missed and stand there with their
-figures: `trim`, where one mismatch sample of 30 lies beyond the trim range
-(`doc/failures/trim_range_mismatch.rst`), and the stretch row
-`repeatability`, estimated from .noise by `tcl/bench/jitter.tcl`
-(`doc/failures/ring_flicker_repeatability.rst`).
+These are the real-number model and its three rows, the logic's bench
+around the model, the logic's flow rows (setup, hold, pulse width and
+routing, to be timed at the pairings of `spice/lipod_timing.spice` after the
+count logic is rebuilt for speed), and the second circuit fault, which must
+move a figure of the model. The stretch row `repeatability` is missed and
+stands there with its figure, an estimate from .noise by
+`tcl/bench/jitter.tcl` (`doc/failures/ring_flicker_repeatability.rst`). The
+system-clock wrapper and the array of stress rings are later work.
