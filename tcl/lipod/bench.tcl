@@ -46,8 +46,8 @@ proc ::lipod::bench::parameter {name {default {}}} {
 # ----------------------------------------------------------------------------
 # Deck
 # ----------------------------------------------------------------------------
-# The fixture's fields are filled in and the SPICE levels above the leaf
-# cells are included after signoff's netlist of the leaf cells.
+# The fixture's fields are filled in and lipod_top.spice, the level above
+# the leaf cells, is included after signoff's netlist of them.
 
 proc ::lipod::bench::write_deck {title fields {fixture bench/whole.cir} {name lipod.sp}} {
     variable root
@@ -77,11 +77,7 @@ proc ::lipod::bench::write_deck {title fields {fixture bench/whole.cir} {name li
     }
     puts $out ".include [dict get $corner netlist]"
     puts $out ".include [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd spice sky130_fd_sc_hd.spice]"
-    set levels lipod_top
-    if {![dict exists [netlist_cells 0] lipod_core]} { set levels {lipod_core lipod_top} }
-    foreach level $levels {
-        puts $out ".include [file join $root spice $level.spice]"
-    }
+    puts $out ".include [file join $root spice lipod_top.spice]"
     puts $out $text
     puts $out ".end"
     close $out
@@ -126,16 +122,11 @@ proc ::lipod::bench::ring_deck {title} {
 # Subcircuits of signoff's netlist of the leaf cells, as lipod::read_netlist
 # gives them.
 
-proc ::lipod::bench::netlist_cells {{with_core 1}} {
+proc ::lipod::bench::netlist_cells {} {
     variable corner
     set channel [open [dict get $corner netlist] r]
     set cells [::lipod::read_netlist [read $channel]]
     close $channel
-    if {$with_core && ![dict exists $cells lipod_core]} {
-        set channel [open [file join $::lipod::bench::root spice lipod_core.spice] r]
-        set cells [dict merge $cells [::lipod::read_netlist [read $channel]]]
-        close $channel
-    }
     return $cells
 }
 
