@@ -150,7 +150,7 @@ schematic.
 | power | at most 2 mW | 1.593 mW (tt) | extracted, CI run 2026-12-24 |
 | logic_reset | at most 0 outputs | 0 unknown outputs | RTL in Icarus, CI run 2026-12-24 |
 | powerdown (stretch) | at most 10 uA | 1.47 uA (ff, 105 C, 1.89 V) | extracted, CI run 2026-12-24 |
-| repeatability (stretch) | at most 1 count | **missed**: 1.53 counts (ss), 1.36 (tt); 1.34 (ff) after the noise deck was mended; estimate from .noise | extracted, CI run 2026-12-24; ff from the jitter bench alone the same day |
+| repeatability (stretch) | at most 1 count | **missed**: 1.53 counts (ss), 1.36 (tt), 1.34 (ff); estimate from .noise | extracted; tt and ss in the CI run 2026-12-24, all three in the jitter bench run on a clean clone of the final commit the same day, after the noise deck was mended |
 | core alone, ref_floor | at least 200 MHz | 243.1 MHz (ss); 317.0 (tt), 388.3 (ff) | extracted, `signoff run signoff/lipod_core.toml`, CI run 2026-12-24 |
 | core DRC and LVS | zero errors, match | DRC clean in KLayout and Magic, LVS matched (455 devices) | `signoff run signoff/lipod_core.toml`, CI run 2026-12-24 |
 | model and logic-flow rows | | not built yet | listed in `signoff/pending` |
