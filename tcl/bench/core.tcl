@@ -52,7 +52,7 @@ switch -- $mode {
             error "lipod: the trimmed reference is not faster than the stress ring at this corner" {} {LIPOD RUN}
         }
         set long_stop [expr {$from + 1.3 * [dict get $probe n] * [dict get $probe period_ref]}]
-        set here [lipod::bench::ring_count $long_stop $from $vdd 50p 1]
+        set here [lipod::bench::ring_count $long_stop $from $vdd {} 1]
         if {![dict get $here whole_beats]} {
             error "lipod: no whole beat fits the run at this corner" {} {LIPOD RUN}
         }

@@ -47,7 +47,7 @@ lipod::bench::figure trim_code [dict get $trim code]
 
 proc whole_run {} {
     set stop [expr {$::t_meas + 2.3 * [dict get $::fresh n] * [dict get $::fresh period_ref] + 60e-9}]
-    set run [lipod::bench::ring_count $stop $::short_from $::vdd]
+    set run [lipod::bench::ring_count $stop $::short_from $::vdd {} 0 1]
     set result [lipod::bench::latched $::vdd]
     if {[dict get $result overflow]} {
         error "lipod: the count overflowed"

@@ -38,7 +38,7 @@ namespace import lipod::bench::measure
 
 if {$mode eq "powerdown"} {
     set stop [expr {$t_off + 200e-9}]
-    lipod::bench::command "tran 20p $stop"
+    lipod::bench::command "tran $lipod::bench::step $stop"
     set from [expr {$stop - 50e-9}]
     set i_vdd     [measure "avg i(vvdd) from=$from to=$stop" i_vdd]
     set i_vstress [measure "avg i(vvstress) from=$from to=$stop" i_vstress]
@@ -52,13 +52,13 @@ if {$mode eq "powerdown"} {
 # ----------------------------------------------------------------------------
 # Trim and whole run
 # ----------------------------------------------------------------------------
-# The run lasts a full wait and one beat at the trimmed count, with half as
-# much again for the corner.
+# The run ends 2 ns after done, or at the latest after a full wait and one
+# beat at the trimmed count, with half as much again for the corner.
 
 set trim  [lipod::bench::trim [expr {$t_meas + $settle + 40e-9}] [expr {$t_meas + $settle}]]
 set probe [lipod::bench::ring_count [expr {$t_meas + $settle + 40e-9}] [expr {$t_meas + $settle}] $vdd]
 set stop  [expr {$t_meas + 2.3 * [dict get $probe n] * [dict get $probe period_ref] + 60e-9}]
-set run   [lipod::bench::ring_count $stop [expr {$t_meas + $settle}] $vdd]
+set run   [lipod::bench::ring_count $stop [expr {$t_meas + $settle}] $vdd {} 0 1]
 
 set result [lipod::bench::latched $vdd]
 set t_done [dict get $result t_done]

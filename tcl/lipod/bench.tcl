@@ -7,6 +7,7 @@ namespace eval ::lipod::bench {
     variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
     variable channel {}
     variable corner {}
+    variable step 30p
 }
 
 # ----------------------------------------------------------------------------
@@ -82,8 +83,11 @@ proc ::lipod::bench::write_deck {title fields {fixture bench/whole.cir} {name li
     puts $out ".end"
     close $out
 
+    # XSPICE devices make ngspice cut trtol from 7 to 1, which halves the step
+    # on the rings and no more than matches a 5 ps reference run; xtrtol puts
+    # it back, and the 30 ps step bound keeps both ring periods within 0.1 %.
     set init [open [file join $dir .spiceinit] w]
-    puts $init "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\nset norefvalue\nset numdgt=10"
+    puts $init "set num_threads=1\nset xtrtol=7\nset ngbehavior=hsa\nset ng_nomodcheck\nset norefvalue\nset numdgt=10"
     close $init
     return $deck
 }
@@ -232,9 +236,16 @@ proc ::lipod::bench::set_code {code vdd} {
 # whole_beats the periods are taken over whole beats only, where one fits,
 # as the count logic takes them.
 
-proc ::lipod::bench::ring_count {stop from vdd {step 20p} {whole_beats 0}} {
+proc ::lipod::bench::ring_count {stop from vdd {step {}} {whole_beats 0} {until_done 0}} {
     variable corner
-    command "tran $step $stop"
+    if {$step eq {}} {
+        set step $::lipod::bench::step
+    }
+    if {$until_done} {
+        transient_to_done $stop $step $vdd
+    } else {
+        command "tran $step $stop"
+    }
     set file [file join [dict get $corner dir] rings.txt]
     command "wrdata $file v(xdut.ref_out) v(xdut.str_out)"
     lassign [::lipod::read_wave $file 1] times reference
@@ -263,6 +274,25 @@ proc ::lipod::bench::ring_count {stop from vdd {step 20p} {whole_beats 0}} {
     return $result
 }
 
+# A whole-circuit run pauses once done rises and resumes for 2 ns more, so
+# that the latched outputs settle; it goes on to stop if done never rises.
+# ngspice keeps a breakpoint until it is deleted.
+
+proc ::lipod::bench::transient_to_done {stop step vdd} {
+    set half [expr {$vdd / 2.0}]
+    command "stop when v(done) > $half"
+    set output [command "tran $step $stop"]
+    command "delete all"
+    if {![string match "*simulation interrupted*" $output]} {
+        return
+    }
+    set paused [measure "when v(done)=$half rise=1" t_pause]
+    set until [expr {min($stop, $paused + 2e-9)}]
+    command "stop when time > $until"
+    command "resume"
+    command "delete all"
+}
+
 proc ::lipod::bench::_after {edges from} {
     set kept {}
     foreach edge $edges {
@@ -286,33 +316,46 @@ proc ::lipod::bench::_before {edges until} {
 # the corner's own supply and temperature are set back afterwards.
 
 # Codes 0 and 31 only steer the prediction and run to stop. Every other code
-# is judged over a whole beat, as the count would judge it, so its run is
-# long enough for a count of 120 at the code-0 period; a larger count takes
-# the whole run, which still tells it from 90. Those runs take a 50 ps step,
-# which moves both periods alike and leaves their ratio.
+# is judged over a whole beat, as the count would judge it, so its run lasts
+# one beat at the count that the line through the two ends predicts for it,
+# with margin, at the code-31 period, and at most 120 periods. A count beyond
+# that takes the whole run, which still tells it from 90.
 
 proc ::lipod::bench::trim {stop from {must_reach 1}} {
     variable corner
-    variable beat_stop {}
+    variable trim_ends [dict create]
     conditions 1.8 27
-    set found [::lipod::trim_search [list apply {{stop from code} {
-        ::lipod::bench::set_code $code 1.8
-        if {$code in {0 31}} {
-            set run [::lipod::bench::ring_count $stop $from 1.8]
-            if {$code == 0} {
-                set ::lipod::bench::beat_stop [expr {$from + 120 * [dict get $run period_ref]}]
-            }
-        } else {
-            set run [::lipod::bench::ring_count $::lipod::bench::beat_stop $from 1.8 50p 1]
-        }
-        dict get $run gap
-    }} $stop $from]]
+    set found [::lipod::trim_search [list ::lipod::bench::trim_run $stop $from]]
     if {$must_reach && ![dict get $found reached]} {
         error "lipod: trim reached no count of 90 (code [dict get $found code], gap [dict get $found gap])" {} {LIPOD TRIM}
     }
     conditions [dict get $corner vdd] [dict get $corner temp]
     set_code [dict get $found code] [dict get $corner vdd]
     return $found
+}
+
+proc ::lipod::bench::trim_run {stop from code} {
+    variable trim_ends
+    set_code $code 1.8
+    if {$code in {0 31}} {
+        set run [ring_count $stop $from 1.8]
+        dict set trim_ends $code [dict create gap [dict get $run gap] period [dict get $run period_ref]]
+        return [dict get $run gap]
+    }
+    foreach end {0 31} {
+        if {![dict exists $trim_ends $end]} {
+            error "lipod: trim code $code run before code $end" {} {LIPOD TRIM}
+        }
+    }
+    set gap_first [dict get $trim_ends 0 gap]
+    set gap_last  [dict get $trim_ends 31 gap]
+    set gap [expr {$gap_first - ($gap_first - $gap_last) * $code / 31.0}]
+    set periods 120.0
+    if {$gap > 0} {
+        set periods [expr {min($periods, 1.08 / $gap + 4.0)}]
+    }
+    set until [expr {$from + $periods * [dict get $trim_ends 31 period]}]
+    dict get [ring_count $until $from 1.8 {} 1] gap
 }
 
 # ----------------------------------------------------------------------------
