@@ -10,9 +10,9 @@ COSIM    := build/cosim/lipod_count_cosim.so
 CONFIGS  := $(wildcard signoff/*.toml)
 CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists cosim block odometer crossings test test-tcl test-rtl logic-reset signoff clean
+.PHONY: all netlists cosim block odometer crossings test test-tcl test-rtl logic-reset logic-bench signoff clean
 
-all: netlists cosim layout
+all: netlists cosim layout flow
 
 # ----------------------------------------------------------------------------
 # Leaf cell netlists
@@ -71,6 +71,24 @@ plot: $(LAYOUT)
 	$(PYTHON_EXE) layout/lipod_plot.py $(LAYOUT) doc/lipod_core_layout.png
 
 # ----------------------------------------------------------------------------
+# Datasheet figures
+# ----------------------------------------------------------------------------
+# Tables and plots of doc/datasheet.rst from one sign-off run of lipod.toml:
+# make datasheet LABEL="CI run 2026-12-24". gnuplot is taken from Debian.
+
+RUN   ?= build/signoff/lipod
+LABEL ?=
+
+.PHONY: datasheet
+
+datasheet:
+	@test -n "$(LABEL)" || { echo "datasheet: LABEL must name the run in $(RUN)"; exit 1; }
+	@command -v gnuplot >/dev/null || DEBIAN_FRONTEND=noninteractive apt-get install -y -qq gnuplot-nox
+	@echo 'package require csv' | tclsh >/dev/null 2>&1 || DEBIAN_FRONTEND=noninteractive apt-get install -y -qq tcllib
+	tclsh tcl/datasheet.tcl $(RUN) "$(LABEL)" doc/datasheet_figures.rst
+	tclsh tcl/plots.tcl $(RUN) "$(LABEL)" doc
+
+# ----------------------------------------------------------------------------
 # Block testbenches
 # ----------------------------------------------------------------------------
 # Design-time decks, outside CI: make block BLOCK=ring CORNER=ss
@@ -124,6 +142,78 @@ logic-reset:
 	@mkdir -p build/rtl
 	@iverilog -g2012 -o build/rtl/lipod_count_reset_tb.vvp rtl/lipod_count.sv tb/lipod_count_reset_tb.sv
 	@vvp -n build/rtl/lipod_count_reset_tb.vvp
+
+# ----------------------------------------------------------------------------
+# Count logic through the stock flow
+# ----------------------------------------------------------------------------
+# flow builds the count logic from source with ORFS into build/flow, on two
+# cores, and prints the figures of the flow bench, which times the routed
+# design at each pairing. flow-detector runs the deck behind the detector
+# delays of flow/lipod_count.sdc, outside CI.
+
+FLOW_HOME  ?= /opt/orfs/flow
+FLOW_WORK  ?= build/flow
+FLOW_CORES ?= 2
+FLOW_MAKE  := $(MAKE) --no-print-directory -C $(FLOW_HOME) \
+              DESIGN_CONFIG=$(CURDIR)/flow/config.mk LIPOD_ROOT=$(CURDIR) PDK_ROOT=$(PDK_ROOT) \
+              WORK_HOME=$(abspath $(FLOW_WORK)) NUM_CORES=$(FLOW_CORES)
+
+FLOW_ODB   := $(FLOW_WORK)/results/sky130hd/lipod_count/base/6_final.odb
+
+.PHONY: flow flow-detector
+
+flow: $(FLOW_ODB)
+
+$(FLOW_ODB): rtl/lipod_count.sv spice/lipod_timing.spice $(wildcard flow/*.mk flow/*.sdc flow/*.tcl)
+	rm -rf $(FLOW_WORK)
+	@mkdir -p $(FLOW_WORK)
+	$(FLOW_MAKE) finish > $(FLOW_WORK)/orfs.log 2>&1 || { tail -30 $(FLOW_WORK)/orfs.log; exit 1; }
+	tclsh tcl/bench/flow.tcl $(FLOW_WORK)
+
+flow-detector: build/xschem/lipod_beat.spice
+	@mkdir -p build/flow-detector
+	for corner in ss ff; do \
+	    tclsh tcl/block_deck.tcl flow/detector.sp $$corner build/flow-detector/detector_$$corner.sp \
+	        build/xschem/lipod_beat.spice || exit 1; \
+	done
+	cd build/flow-detector && ngspice -b detector_ss.sp > detector_ss.log 2>&1 \
+	    && ngspice -b -D fast=1 detector_ff.sp > detector_ff.log 2>&1
+	@grep -h '^vdd ' build/flow-detector/detector_ss.log | sed 's/^/ss /'
+	@grep -h '^vdd ' build/flow-detector/detector_ff.log | sed 's/^/ff /'
+	@! grep -q '^vdd .* edges = 0$$' build/flow-detector/detector_ss.log build/flow-detector/detector_ff.log
+	@test "$$(cat build/flow-detector/detector_*.log | grep -c '^vdd .* failures = 0$$')" = 8 \
+	    || { echo "flow-detector: a condition did not measure"; exit 1; }
+
+# ----------------------------------------------------------------------------
+# Logic bench around the model
+# ----------------------------------------------------------------------------
+# The bench prints a FAIL line for every failed check and the figure
+# failures = K, so only a bench that cannot be built or run stops make.
+# The bench is named as the root, so that no model module is elaborated on
+# its own. The model's parameters for the bench are in tests/cases.
+
+MODEL_SOURCES := $(sort $(wildcard model/*.sv))
+
+logic-bench:
+	@mkdir -p build/rtl
+	@iverilog -g2012 -s lipod_logic_tb -o build/rtl/lipod_logic_tb.vvp \
+	    $(MODEL_SOURCES) rtl/lipod_count.sv tb/lipod_logic_tb.sv
+	@vvp -n build/rtl/lipod_logic_tb.vvp +params=tests/cases/logic_model.params
+
+# ----------------------------------------------------------------------------
+# Real-number model
+# ----------------------------------------------------------------------------
+# The model and its sweep testbench are held to Verilator's lint. The model
+# itself runs in Icarus inside the model bench (tcl/bench/model.tcl).
+
+MODEL_LINT_SOURCES := $(sort $(wildcard model/*.sv)) rtl/lipod_count.sv
+
+.PHONY: model-lint
+
+model-lint:
+	verilator --lint-only -Wall --top-module lipod_model $(MODEL_LINT_SOURCES)
+	verilator --lint-only -Wall -Wno-PINCONNECTEMPTY --timing --top-module lipod_model_sweep_tb \
+	    $(MODEL_LINT_SOURCES) tb/lipod_model_sweep_tb.sv
 
 # ----------------------------------------------------------------------------
 # Sign-off

@@ -6,7 +6,8 @@ kit's models and Liberty, and by arithmetic. No simulation was part of the
 review. Each finding below was fixed in the plan, and the last column names
 the bench, test or run that covers it. Cases R13 to R15 came from a second
 reading of the plan after the first circuits were built, R16 to R20 from a
-review of the first cut, and R21 to R24 from a review of the revised plan.
+review of the first cut, R21 to R24 from a review of the revised plan, and
+R25 and R26 from the logic's flow and its bench around the model.
 
 1. Findings
 -----------
@@ -220,3 +221,26 @@ The findings are listed in the following table.
        node.
      - ``doc/mismatch.rst`` (contributors run apart); rows ``trim``,
        ``power``, ``ref_slowest``
+   * - R25
+     - The beat's falls, and edge pulses from bounce on a fall, leave the
+       detector 0.63 to 0.70 ns after a falling clk_ref edge at ss, close to
+       the falling-edge first stage's own sampling edge, and the SDC times
+       only the events that follow a rising edge.
+     - low
+     - None needed: a fall sampled one period late or early moves only its
+       3-cycle short window and never starts or ends a count, and the
+       second stage gives the first a half period to settle.
+     - logic bench cases ``bounce`` and ``fast_bounce_*`` (falls on every
+       phase); ``tb/lipod_count_tb.sv`` bounce cases
+   * - R26
+     - A bounce that stays quiet longer than the 3-cycle short window is
+       taken as a true edge. With the model detector's window of unresolved
+       samples at 0.2 ns and N near 29 (about 0.1 ns of slip a cycle), both
+       the first and the rebuilt logic latch wrong counts with no ovf (n 14
+       at N = 29.25).
+     - low
+     - None in the logic: a bounce lasts about the unresolved window times
+       N over the period in cycles, and the transistor detector resolves
+       far inside 0.1 ns (function rows at every corner count within
+       1.5). The logic bench runs the model detector at 0.08 and 0.12 ns.
+     - logic bench cases ``bounce`` and ``fast_bounce_*``; row ``function``

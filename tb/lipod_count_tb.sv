@@ -288,6 +288,15 @@ module lipod_count_tb;
             duty = 0.5;
         end
 
+        // near the top of the count, then just past it
+        set_ratio(240.4);
+        count_case("near_top", 240.4);
+        stop();
+        set_ratio(262.0);
+        measure(800);
+        check("past_top", done && ovf && n == 8'd255, $sformatf("n %0d done %b ovf %b", n, done, ovf));
+        stop();
+
         // power-on reset clears the result
         rst_n = 1'b0;
         #(T_REF);

@@ -1,0 +1,232 @@
+# ----------------------------------------------------------------------------
+# model.tcl : model fit from core runs, agreement and shift sweep
+# ----------------------------------------------------------------------------
+
+lappend auto_path [file dirname [file dirname [file normalize [info script]]]]
+package require lipod
+
+set corner [lipod::bench::corner]
+set vdd    [dict get $corner vdd]
+set temp   [dict get $corner temp]
+set dir    [dict get $corner dir]
+set root   $lipod::bench::root
+
+# Fit conditions: the trim point and the four ends of the supply and
+# temperature ranges, which hold every corner's own point.
+set conditions {{1.8 27} {1.71 -20} {1.71 105} {1.89 -20} {1.89 105}}
+set shifts     {0.008 0.016 0.024}
+set sweep_points 41
+
+# ----------------------------------------------------------------------------
+# Deck and stress-ring devices
+# ----------------------------------------------------------------------------
+
+set run  [lipod::bench::ring_deck "lipod model"]
+set deck [dict get $run deck]
+set from [dict get $run from]
+set stop [dict get $run stop]
+
+set devices [dict get [lipod::bench::ring_devices str] devices]
+lipod::bench::open_session $deck
+lipod::bench::command "save v(xdut.ref_out) v(xdut.str_out)"
+foreach line [lipod::aging_save $devices] { lipod::bench::command $line }
+
+set started [clock milliseconds]
+set elapsed {}
+
+proc step_done {name} {
+    set now [clock milliseconds]
+    lappend ::elapsed $name [expr {($now - $::started) / 1000.0}]
+    set ::started $now
+}
+
+proc age {shift} {
+    foreach line [lipod::aging_lines $::devices $shift] { lipod::bench::command $line }
+}
+
+# Whole-beat run from a guess of the beat, which may be short by up to a
+# fifth; a run that holds no whole beat is made once more, longer.
+
+proc whole_beat_run {vdd beat_guess} {
+    foreach margin {1.3 1.8} {
+        set run [lipod::bench::ring_count [expr {$::from + $margin * $beat_guess}] $::from $vdd {} 1]
+        if {[dict get $run whole_beats]} {
+            return $run
+        }
+    }
+    error "lipod: no whole beat fits [expr {1.8 * $beat_guess * 1e9}] ns at $vdd V" {} {LIPOD RUN}
+}
+
+# ----------------------------------------------------------------------------
+# Trim and the checked point
+# ----------------------------------------------------------------------------
+# The trim search leaves the corner's supply, temperature and code set. A
+# short run gives the beat length and the zero-shift stress period, and a
+# run over whole beats gives the transistor count that the model is held to.
+
+set trim [lipod::bench::trim $stop $from]
+set code [dict get $trim code]
+lipod::bench::figure trim_code $code
+step_done trim
+
+age 0
+set probe [lipod::bench::ring_count $stop $from $vdd]
+if {![dict exists $probe n]} {
+    error "lipod: the trimmed reference is not faster than the stress ring at this corner" {} {LIPOD RUN}
+}
+set checked [whole_beat_run $vdd [expr {[dict get $probe n] * [dict get $probe period_ref]}]]
+set n_transistor [dict get $checked n]
+lipod::bench::figure n_transistor $n_transistor
+step_done "checked point"
+
+# ----------------------------------------------------------------------------
+# Threshold shift at the corner
+# ----------------------------------------------------------------------------
+# Short runs at the trimmed code, all with the probe's window, so the
+# window's share of ring pulling is alike in each.
+
+set shift_points [list [dict create shift 0.0 period [dict get $probe period_stress]]]
+foreach shift $shifts {
+    age $shift
+    set run [lipod::bench::ring_count $stop $from $vdd]
+    lappend shift_points [dict create shift $shift period [dict get $run period_stress]]
+}
+age 0
+step_done shift
+
+# ----------------------------------------------------------------------------
+# Code 0 over supply and temperature
+# ----------------------------------------------------------------------------
+
+set gap_zero [dict get $trim gaps 0]
+if {$gap_zero <= 0} {
+    error "lipod: the stress ring is not slower at code 0 (gap $gap_zero)" {} {LIPOD RUN}
+}
+set beat_guess [expr {[dict get $probe period_stress] / $gap_zero}]
+set ref_points {}
+set gap_points {}
+foreach condition $conditions {
+    lassign $condition point_vdd point_temp
+    lipod::bench::conditions $point_vdd $point_temp
+    lipod::bench::set_code 0 $point_vdd
+    set run [whole_beat_run $point_vdd $beat_guess]
+    if {[llength $ref_points] == 0} {
+        set beat_guess [expr {[dict get $run period_stress] / [dict get $run gap]}]
+    }
+    lappend ref_points [dict create vdd $point_vdd temp $point_temp period [dict get $run period_ref]]
+    lappend gap_points [dict create vdd $point_vdd temp $point_temp code 0 gap [dict get $run gap]]
+}
+lipod::bench::close_session
+step_done "code 0"
+
+# The trim search's own whole-beat codes give the code slope. The trimmed
+# code is left out, so the checked point is predicted at every corner. Only
+# where no other code ran over whole beats is the short code-31 run taken.
+
+set slope_codes {}
+dict for {trim_code trim_gap} [dict get $trim gaps] {
+    if {$trim_code ni [list 0 31 $code]} {
+        lappend gap_points [dict create vdd 1.8 temp 27 code $trim_code gap $trim_gap]
+        lappend slope_codes $trim_code
+    }
+}
+if {[llength $slope_codes] == 0} {
+    lappend gap_points [dict create vdd 1.8 temp 27 code 31 gap [dict get $trim gaps 31]]
+    lappend slope_codes 31
+    puts "model: no whole-beat code besides $code, so the code slope comes from the short code-31 run"
+}
+
+# ----------------------------------------------------------------------------
+# Fit
+# ----------------------------------------------------------------------------
+
+set ref_fit   [lipod::model_fit_ref $ref_points]
+set gap_fit   [lipod::model_fit_gap $gap_points]
+set shift_fit [lipod::model_fit_shift $shift_points]
+set params    [dict merge $ref_fit $gap_fit $shift_fit]
+set params_file [lipod::model_params_write [file join $dir lipod_model.params] $params \
+    "lipod_model parameters from tcl/bench/model.tcl, corner [dict get $corner name], trim code $code"]
+
+set channel [open [file join $dir lipod_model_points.csv] w]
+puts $channel "fit,vdd,temp,code,shift_v,value"
+foreach point $ref_points {
+    puts $channel [format "ref_period_ns,%s,%s,0,0,%.9g" [dict get $point vdd] [dict get $point temp] [expr {[dict get $point period] * 1e9}]]
+}
+foreach point $gap_points {
+    puts $channel [format "gap,%s,%s,%d,0,%.9g" [dict get $point vdd] [dict get $point temp] [dict get $point code] [dict get $point gap]]
+}
+foreach point $shift_points {
+    puts $channel [format "stress_period_ns,%s,%s,%d,%s,%.9g" $vdd $temp $code [dict get $point shift] [expr {[dict get $point period] * 1e9}]]
+}
+close $channel
+
+puts [format "model: reference period from code 0 at %d supply and temperature points" [dict get $ref_fit points]]
+puts [format "model: gap from code 0 at those points and codes %s at 1.8 V and 27 C, not the checked code %d" \
+    [join [lsort -integer $slope_codes] ", "] $code]
+puts [format "model: shift law from %d short runs at the corner, 0 to %g mV" \
+    [dict get $shift_fit points] [expr {[lindex $shifts end] * 1e3}]]
+
+lipod::bench::figure fit_residual_ppm   [dict get $ref_fit residual_ppm]
+lipod::bench::figure gap_residual_ppm   [dict get $gap_fit residual_ppm]
+lipod::bench::figure shift_residual_ppm [dict get $shift_fit residual_ppm]
+
+# ----------------------------------------------------------------------------
+# Model run
+# ----------------------------------------------------------------------------
+# The sweep runs from zero to the shift that slows the model's stress ring
+# by 3 %. Each point is a zero-shift count and a shifted count, both
+# without a reset, as firmware takes N1 and N2.
+
+foreach tool {iverilog vvp} {
+    if {[auto_execok $tool] eq ""} {
+        error "lipod: $tool is not on PATH" {} {LIPOD TOOL}
+    }
+}
+set sources [lsort [glob -directory [file join $root model] *.sv]]
+lappend sources [file join $root rtl lipod_count.sv] [file join $root tb lipod_model_sweep_tb.sv]
+set image [file join $dir lipod_model_sweep.vvp]
+if {[catch {exec iverilog -g2012 -Wno-timescale -s lipod_model_sweep_tb -o $image {*}$sources 2>@1} message]} {
+    error "lipod: the model did not compile: $message" {} {LIPOD MODEL}
+}
+
+set shift_max [lipod::model_shift_for_drop $params 0.03]
+set raw [file join $dir lipod_model_sweep_raw.csv]
+file delete $raw
+set log [file join $dir lipod_model_sweep.log]
+if {[catch {exec vvp -n $image +params=$params_file +vdd=$vdd +temp=$temp +trim=$code \
+        +shift_max=$shift_max +points=$sweep_points +out=$raw > $log 2>@1} message]} {
+    error "lipod: the model run failed ($message), see $log" {} {LIPOD MODEL}
+}
+set channel [open $log r]
+set output [read $channel]
+close $channel
+if {![regexp {\$finish called} $output] || [regexp -nocase {fatal|error} $output]} {
+    error "lipod: the model run did not finish cleanly, see $log" {} {LIPOD MODEL}
+}
+
+set rows [lipod::model_sweep_read $raw]
+if {[llength $rows] != $sweep_points} {
+    error "lipod: the sweep holds [llength $rows] points, $sweep_points expected" {} {LIPOD SWEEP}
+}
+step_done model
+set sweep [lipod::model_sweep $rows {1.0 3.0}]
+lipod::model_sweep_write [file join $dir lipod_model_sweep.csv] [dict get $sweep rows]
+
+# ----------------------------------------------------------------------------
+# Figures
+# ----------------------------------------------------------------------------
+# n_model is the first zero-shift count latched by the logic in the model.
+
+set n_model [dict get [lindex $rows 0] n1]
+set n_fit   [lipod::model_count $params $vdd $temp $code]
+set f_ref_model [lipod::model_ref_hz $params $vdd $temp $code]
+
+puts "model: wall time by step (s), [join [lmap {name seconds} $elapsed {format "%s %.0f" $name $seconds}] {, }]"
+lipod::bench::figure n_model              $n_model
+lipod::bench::figure n_fit                $n_fit
+lipod::bench::figure n_error              [expr {abs($n_model - $n_transistor)}]
+lipod::bench::figure f_ref_error_ppm      [expr {abs($f_ref_model * [dict get $checked period_ref] - 1.0) * 1e6}]
+lipod::bench::figure shift_3pct_mv        [expr {$shift_max * 1e3}]
+lipod::bench::figure sweep_points         [llength $rows]
+lipod::bench::figure sweep_error_1pct_pts [dict get $sweep worst 1.0]
+lipod::bench::figure sweep_error_3pct_pts [dict get $sweep worst 3.0]
