@@ -259,7 +259,9 @@ supply ends and each corner in the figure below.
 .. figure:: lipod_ring.png
 
    Reference ring at code 0 against temperature, from the same sign-off run
-   as the tables (tcl/plots.tcl).
+   as the tables (tcl/plots.tcl). The lines are the model fitted at each
+   corner; the points are the ring bench's extracted runs, which are made
+   at ss and ff only.
 
 The crossed corners that the ranges allow beyond these three (slow and
 cold, fast and hot at low supply, passives against transistors, unequal
@@ -446,7 +448,7 @@ because N multiplies any error of the gap by N squared. The model's N is
 held to the transistors' within 4 counts at every corner, and its sweep
 from zero to a 3 % drop of the stress frequency takes each point as
 firmware does, as N1 and then N2 without a reset, and converts them. The
-equations are given in `Lipod real-number model <model.rst>`_.
+equations are given in `Real-number model <model.rst>`_.
 
 .. include:: datasheet_figures.rst
    :start-after: .. datasheet-model
@@ -455,36 +457,30 @@ equations are given in `Lipod real-number model <model.rst>`_.
 10. Open items
 --------------
 
-Items that are not built or not met stand in the sign-off's pending list,
-signoff/pending, which every run prints. They are listed in the following
-table as the list stood when this datasheet was written.
+Items that are not met stand in the sign-off's pending list,
+signoff/pending, which every run prints. Every other row of the
+specification is met in the run of section 4. The open items are listed in
+the following table.
 
 .. list-table::
    :header-rows: 1
 
    * - Item
      - State
-   * - ``model_agreement``, ``model_accuracy_1pct``, ``model_accuracy_3pct``
-     - The real-number model of the core and the detector was not built, so
-       these rows had no figure.
-   * - ``logic_bench``
-     - The self-checking bench of the count logic around the model was not
-       built.
-   * - ``logic_setup``, ``logic_hold``, ``logic_pulse``, ``logic_route``
-     - The count logic had not been through the stock sky130_fd_sc_hd flow.
-       Its constraints must time beat and edge from the detector to the
-       falling-edge first synchroniser stage through the clock tree at both
-       pairings.
-   * - second circuit fault
-     - A planted circuit fault that moves a figure of the model was still to
-       come, because it needs the model.
    * - ``repeatability`` (stretch)
-     - Missed at every corner. The estimate from ``.noise`` stays above one
-       count on the extracted core after the mismatch resizing, set by the
-       flicker noise of the ring devices, and two attempts have been made
-       (`Repeatability set by the ring devices' flicker noise
-       <failures/ring_flicker_repeatability.rst>`_).
+     - Missed at every corner (1.36 to 1.53 counts against 1 in the run of
+       section 4). The estimate from ``.noise`` is set by the noise of the
+       ring devices. Three attempts are recorded (`Repeatability set by the
+       ring devices' flicker noise
+       <failures/ring_flicker_repeatability.rst>`_); the third, on the
+       schematic, came under one count near N = 90 but not at N = 110, and
+       broke the counter_clock row at ss. Meeting it at N = 110 would take
+       about 2.3 times the ring power, beyond the power row.
+   * - model slope away from the trim point
+     - The model holds the trim code's slope at its 1.8 V and 27 C value.
+       Outside CI this cost up to 4.5 counts at 1.71 V and 105 C (ss), a
+       condition at which no model row is set (`Real-number model
+       <model.rst>`_, section 7).
 
-The system-clock wrapper (request, mode, done synchroniser and result
-register) and the array of stress rings that share one reference and one
-counter are later work, and are neither rows nor pending items.
+The array of stress rings that share one reference and one counter is
+later work, and is neither a row nor a pending item.

@@ -60,6 +60,14 @@ module lipod_beat_model #(
     logic [31:0] noise;
     realtime     t_sample;
 
+    // A bench that starts with run already low sees no fall of run, so the
+    // stages start known.
+    initial begin
+        stage    = '0;
+        noise    = NOISE_START;
+        t_sample = -1.0e9;
+    end
+
     function automatic logic near_reference(input realtime t);
         logic near;
         near = 1'b0;

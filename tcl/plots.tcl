@@ -95,6 +95,7 @@ set terminal "set terminal pngcairo size 900,420 font 'DejaVu Sans,10'"
 # N and derived shift against stress shift
 # ----------------------------------------------------------------------------
 # Model sweep lines at each corner, transistor points from the shift runs.
+# Both give a slowing as a negative shift, plotted here as a positive drop.
 
 set lines_n {}
 set lines_error {}
@@ -103,8 +104,8 @@ foreach corner $corners {
     set rows [lipod::model_sweep_read $sweep]
     set data {}
     foreach row $rows {
-        lappend data [format "%.5f %d %.5f" [dict get $row true_pct] [dict get $row n2] \
-            [expr {[dict get $row derived_pct] - [dict get $row true_pct]}]]
+        lappend data [format "%.5f %d %.5f" [expr {-[dict get $row true_pct]}] [dict get $row n2] \
+            [expr {[dict get $row true_pct] - [dict get $row derived_pct]}]]
     }
     write_data [file join $work sweep_$corner.dat] $data
 

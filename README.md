@@ -41,7 +41,9 @@ The blocks are placed in the files listed in the following table.
 | lipod_beat   | xschem leaf  | `xschem/lipod_beat.sch`       | TSPC sampler, three more TSPC stages, beat from the third, edge pulse from the second and fourth, reset while meas is low |
 | lipod_core   | SPICE, drawn | `spice/lipod_core.spice`, `layout/lipod_core.tcl` | both rings and headers, trim bank, 15 fF skew MIM and dummy bank on the stress ring |
 | lipod_top    | SPICE        | `spice/lipod_top.spice`       | core, detector, dummy clock load |
-| lipod_count  | SystemVerilog| `rtl/lipod_count.sv`          | run reset, beat synchroniser, 8-cycle blanking, counter, latch, done, ovf |
+| lipod_count  | SystemVerilog| `rtl/lipod_count.sv`          | run reset, beat synchroniser, 3- and 8-cycle windows as shift rows, counter in two halves with a registered carry, latch a cycle after the closing edge, done, ovf |
+| lipod_model  | SystemVerilog, real | `model/lipod_model.sv`, `model/lipod_ring_model.sv`, `model/lipod_beat_model.sv` | real-number rings and detector around `rtl/lipod_count.sv`, fitted per corner (`doc/model.rst`) |
+| flow         | ORFS, sky130hd | `flow/`                     | the count logic placed and routed by the kit's stock flow, timed at each Liberty pairing |
 
 ## 2. Pins
 
@@ -74,10 +76,15 @@ bounce, and an edge inside it only restarts that window. A rise outside it
 restarts an 8-cycle window and is accepted once 8 cycles have passed since
 the last such rise, after reset as after any count. Two true falls between
 the accepted rises raise ovf, so a beat too fast to count never latches a
-plausible N. The smallest N counted right is 13.75 to 20.75 over beat duties
+plausible N. The smallest N counted right is 13.50 to 20.75 over beat duties
 of 40 to 60 % (`tb/lipod_count_tb.sv`), below the smallest N in range (about
 23). The detector moves its outputs just after a rising reference edge, so
-the synchroniser's first stage samples on the falling edge.
+the synchroniser's first stage samples on the falling edge. The count is
+built for the ring's fastest clock: every path between registers is short
+(windows as rows of flip-flops, a counter in two 4-bit halves with a carry
+registered a cycle ahead, terminal count from registered flags of each
+half), and n is loaded a cycle after the closing edge, so done rises 4
+reference cycles after it.
 
 Trim is set once at 1.8 V and 27 C. The search simulates codes 0 and 31,
 predicts the first code whose N reaches 90 from the ring gap 1/N, which the
@@ -125,40 +132,66 @@ and slows them a little.
 
 Every figure is after trim and, unless it says otherwise, comes from the
 extracted core with the detector's schematic and its estimated wire loads.
-The figures are listed in the following table with the run that made each
-one: "CI run 2026-12-24" is `signoff run signoff/lipod.toml` in the
-clean-clone run of `.ci/run` on that day, with 10 mismatch samples a corner
-on the trim row. signoff's table marks these figures "schematic" because
-the detector in the same netlist is its schematic; the core in every one of
-them is the extracted layout. `doc/extraction.rst` sets them against the
-schematic.
+The figures are listed in the following table with the run that made them:
+"CI run 721a762" is `signoff run` of both configurations in the clean-clone
+run of `.ci/run` on commit 721a762 on 2026-12-24, with 10 mismatch samples
+a corner on the trim row. signoff's table marks the transistor figures
+"schematic" because the detector in the same netlist is its schematic; the
+core in every one of them is the extracted layout. `doc/extraction.rst`
+sets them against the schematic, and `doc/datasheet.rst` gives every row at
+each corner.
 
-| Row | Limit | Figure | Run |
-|-----|-------|--------|-----|
-| function_typical | at most 1.5 counts | 0.51 counts at tt | extracted, CI run 2026-12-24 |
-| function | at most 1.5 counts | 0.51 counts (tt); 0.15 to 0.51 over tt, ss, ff | extracted, CI run 2026-12-24 |
-| startup | at most 50 ns | 22.7 ns (ss) | extracted, CI run 2026-12-24 |
-| ref_slowest | at least 200 MHz | 224.4 MHz (ss, 105 C, 1.71 V, code 31) | extracted, CI run 2026-12-24 |
-| counter_clock | at least 0 % | 2.74 % (ff, -20 C, 1.89 V, against 2.15 ns) | extracted, CI run 2026-12-24 |
-| counter_clock_passives | at least 0 % | 3.11 % (ss with low MIM, -20 C, 1.89 V, against 2.70 ns) | extracted, CI run 2026-12-24 |
-| resolution | at least 4 counts | 7 counts (tt, 0.1 % shift) | extracted, CI run 2026-12-24 |
-| accuracy_1pct | at most 0.08 points | 0.027 points (ff, 1 %) | extracted, CI run 2026-12-24 |
-| accuracy_3pct | at most 0.3 points | 0.074 points (ss, 3 %) | extracted, CI run 2026-12-24 |
-| zero_shift | at most 15 % | 4.76 % (ss, 105 C, 1.89 V) | extracted, CI run 2026-12-24 |
-| trim | 90 to 110 counts | 90.26 to 96.87 counts over 30 samples (worst ss sample 7) | extracted, CI run 2026-12-24 |
-| meas_time | at most 1.5 us | 0.507 us (ss, 105 C, 1.71 V) | extracted, CI run 2026-12-24 |
-| power | at most 2 mW | 1.593 mW (tt) | extracted, CI run 2026-12-24 |
-| logic_reset | at most 0 outputs | 0 unknown outputs | RTL in Icarus, CI run 2026-12-24 |
-| powerdown (stretch) | at most 10 uA | 1.47 uA (ff, 105 C, 1.89 V) | extracted, CI run 2026-12-24 |
-| repeatability (stretch) | at most 1 count | **missed**: 1.53 counts (ss), 1.36 (tt), 1.34 (ff); estimate from .noise | extracted; tt and ss in the CI run 2026-12-24, all three in the jitter bench run on a clean clone of the final commit the same day, after the noise deck was mended |
-| core alone, ref_floor | at least 200 MHz | 243.1 MHz (ss); 317.0 (tt), 388.3 (ff) | extracted, `signoff run signoff/lipod_core.toml`, CI run 2026-12-24 |
-| core DRC and LVS | zero errors, match | DRC clean in KLayout and Magic, LVS matched (455 devices) | `signoff run signoff/lipod_core.toml`, CI run 2026-12-24 |
-| model and logic-flow rows | | not built yet | listed in `signoff/pending` |
+| Row | Limit | Figure (worst) | Run |
+|-----|-------|----------------|-----|
+| function_typical | at most 1.5 counts | 0.28 counts at tt | extracted, CI run 721a762 |
+| function | at most 1.5 counts | 0.74 counts (ff); 0.27 (ss), 0.28 (tt) | extracted, CI run 721a762 |
+| startup | at most 50 ns | 22.7 ns (ss) | extracted, CI run 721a762 |
+| ref_slowest | at least 200 MHz | 224.3 MHz (ss, 105 C, 1.71 V, code 31) | extracted, CI run 721a762 |
+| counter_clock | at least 0 % | 2.88 % (ff, -20 C, 1.89 V, against 2.15 ns) | extracted, CI run 721a762 |
+| counter_clock_passives | at least 0 % | 3.19 % (ss with low MIM, -20 C, 1.89 V, against 2.70 ns) | extracted, CI run 721a762 |
+| resolution | at least 4 counts | 7 counts (tt and ff, 0.1 % shift) | extracted, CI run 721a762 |
+| accuracy_1pct | at most 0.08 points | 0.037 points (ff, 1 %) | extracted, CI run 721a762 |
+| accuracy_3pct | at most 0.3 points | 0.077 points (ss, 3 %) | extracted, CI run 721a762 |
+| zero_shift | at most 15 % | 4.56 % (ss, 105 C, 1.89 V) | extracted, CI run 721a762 |
+| trim | 90 to 110 counts | 90.05 to 96.98 counts over 30 samples (worst ss sample 7) | extracted, CI run 721a762 |
+| meas_time | at most 1.5 us | 0.516 us (ss, 105 C, 1.71 V) | extracted, CI run 721a762 |
+| power | at most 2 mW | 1.593 mW (tt) | extracted, CI run 721a762 |
+| model_agreement | at most 4 counts | 1.27 counts (ff); 0.76 (ss), 0.18 (tt) | model against the extracted core, CI run 721a762 |
+| model_accuracy_1pct | at most 0.08 points | 0.035 points (ss) | model, CI run 721a762 |
+| model_accuracy_3pct | at most 0.3 points | 0.145 points (ff) | model, CI run 721a762 |
+| logic_bench | 0 failed checks | 0 | RTL and model in Icarus, CI run 721a762 |
+| logic_reset | 0 unknown outputs | 0 | RTL in Icarus, CI run 721a762 |
+| logic_setup | at least 0 ns | 0.171 ns (ss pairing) | routed logic, CI run 721a762 |
+| logic_hold | at least 0 ns | 0.154 ns (ff pairing) | routed logic, CI run 721a762 |
+| logic_pulse | at least 0 ns | 0.520 ns (ss pairing) | routed logic, CI run 721a762 |
+| logic_route | 0 violations | 0 DRC markers, 0 opens, 0 antenna violations | routed logic, CI run 721a762 |
+| powerdown (stretch) | at most 10 uA | 1.47 uA (ff, 105 C, 1.89 V) | extracted, CI run 721a762 |
+| repeatability (stretch) | at most 1 count | **missed**: 1.53 counts (ss), 1.36 (tt), 1.36 (ff); estimate from .noise | extracted, CI run 721a762 |
+| core alone, ref_floor | at least 200 MHz | 243.1 MHz (ss); 317.0 (tt), 388.3 (ff) | extracted, `signoff run signoff/lipod_core.toml`, CI run 721a762 |
+| core DRC and LVS | zero errors, match | DRC clean in KLayout and Magic, LVS matched (455 devices) | `signoff run signoff/lipod_core.toml`, CI run 721a762 |
+
+The routed count logic has 162 standard cells (fill and tap cells left
+out), 2087 um2 of cell area in a 4817 um2 core. Its slack at each pairing
+of `spice/lipod_timing.spice`, with a 5 % derate, is listed in the
+following table (CI run 721a762).
+
+| Pairing | Liberty | Period | Setup slack | Hold slack | Pulse-width slack |
+|---------|---------|--------|-------------|------------|-------------------|
+| ss | sky130_fd_sc_hd__ss_n40C_1v60 | 2.70 ns | 0.171 ns | 0.237 ns | 0.520 ns |
+| ff | sky130_fd_sc_hd__ff_n40C_1v65 | 2.15 ns | 0.520 ns | 0.154 ns | 0.840 ns |
 
 The 30 mismatch samples at ss and at ff run once outside CI, on the
 schematic with the earlier 40 ns trim windows, gave N1 of 90.07 to 98.59
 with one sigma of the code-0 gap at 0.36 % (ss) and 0.32 % (ff)
 (`doc/mismatch.rst`).
+
+The datasheet's plots are made by `make datasheet` from the same run:
+
+![Count and derived shift](doc/lipod_shift.png)
+
+![Reference frequency](doc/lipod_ring.png)
+
+![N1 after trim](doc/lipod_trim.png)
 
 ## 6. Use
 
@@ -178,32 +211,34 @@ Two commands do all the set-up and the work:
     $ make odometer
       trim code                                          13
       N1                                                 90
-      aging step on the stress ring (mV of threshold)    5.71359
+      aging step on the stress ring (mV of threshold)    5.72053
       N2                                                 49
-      stress frequency shift from the ring periods (%)   -0.949965
+      stress frequency shift from the ring periods (%)   -0.945278
       df/f from N1 and N2 (%)                            -0.940151
 
     shift tt shift_pct=1.0: aged_nfets=12, aged_pfets=12, aged_w_um=75.32, trim_code=13, n1=90, ...
     row resolution, met on the schematic: 41 counts (at least 4) at tt shift_pct=1.0
     ...
 
-This output is that of a run on 2026-12-24. Each step line appears as the
+This output is that of the shift bench in CI run 721a762. Each step line appears as the
 step ends, the first after a few minutes. signoff's summary line says
 "on the schematic" because the beat detector is simulated from its
 schematic; the core is the extracted one.
 
 `make test` is what `.ci/run` calls. It builds the leaf netlists with
 xschem, the d_cosim library with Verilator, the core's GDS with Magic and
-its flat LVS schematic, runs the Tcl tests (tcltest), the count logic's
-testbench in Icarus, and `signoff run` on `signoff/lipod.toml` and
-`signoff/lipod_core.toml`. The clean-clone CI run of 2026-12-24 took
-4026 s of wall time on 8 cores, with two more design runs sharing the
-machine for part of it, against the 30 minutes aimed at. The extracted core
-simulates about 1.7 times slower than the schematic, and the trim row's 30
-searches and the nine shift runs take most of the time. In that run the
-jitter bench failed at ff (the inverter's nfet could not carry the estimated
-ring current with its gate at the rail), which signoff reports as a note on
-the stretch row; the noise deck now biases such a device at the rail.
+its flat LVS schematic, and the count logic through the stock flow, runs
+the Tcl tests (tcltest), the count logic's testbench in Icarus, and
+`signoff run` on `signoff/lipod.toml` and `signoff/lipod_core.toml`.
+`make datasheet RUN=build/signoff/lipod LABEL="..."` then makes the
+datasheet's tables and plots from that run (gnuplot from Debian). The
+clean-clone CI run 721a762 took 3850 s of wall time on 8 cores, with
+design runs sharing the machine for its first half hour, against the 30
+minutes aimed at. The rows of `signoff/lipod.toml` took 2372 s and its
+three faults 1345 s, most of it the model bench replayed at three corners
+for the fault `trim_bits_reversed`. The trim searches that every
+transistor bench makes (63 in one run, 30 of them on the trim row) take
+most of the rest.
 
 ## 7. Verification
 
@@ -223,8 +258,40 @@ against the ring schematic's count and summed width; the shift bench prints
 both (`aged_nfets`, `aged_pfets`, `aged_w_um`). ngspice takes a changed
 `delvto` only at the start of an analysis, and d_cosim starts its logic
 afresh with each analysis, so N1 and N2 come from two transients. The
-sequence of two measurements without a reset is covered by the logic
-testbench (`tb/lipod_count_tb.sv`).
+sequence of measurements without a reset is covered by the logic
+testbench (`tb/lipod_count_tb.sv`) and by the logic bench around the model.
+
+The benches set ngspice's `xtrtol` to 7. Any XSPICE device otherwise cuts
+trtol to 1, which doubles the time steps on the rings and, with a 30 ps
+step bound, comes no closer to a 5 ps reference run (N 46.47 against 46.34,
+where trtol 1 at 20 ps gave 46.51). A whole-circuit run stops 2 ns after
+done rises.
+
+The real-number model (`model/`, `doc/model.rst`) is fitted at each corner
+by the `model` bench from short transients of the extracted core at nine
+supply, temperature and code points and two threshold shifts, with the
+gap 1 - f_stress/f_ref fitted as a quantity of its own. The bench then
+runs the model with the count logic in Icarus: the zero-shift N at the
+corner against the transistors' N over whole beats, and the full shift
+sweep to 3 % with N1 and N2 counted by the RTL and converted as firmware
+does. The logic bench (`tb/lipod_logic_tb.sv`, `make logic-bench`) drives
+the count logic through the model's rings and detector: known answers
+over the shift sweep, measurements in a row, bounce on both beat edges,
+beat duties of 40 to 60 % down to the smallest N, overflow and meas
+falling mid-count. It prints every failed check and the figure
+`failures`.
+
+The count logic goes through the kit's stock OpenROAD flow for sky130hd
+(`make flow`, `flow/config.mk`) with CORNERS = slow fast on the two
+Liberty files of `spice/lipod_timing.spice`. The `flow` bench times the
+routed design with its extracted parasitics in one OpenROAD session per
+pairing, each at its own period with a 5 % derate on cells and nets, and
+reads the detailed-route markers, opens and antenna violations. beat and
+edge are constrained from the detector's clock-to-output delay at the
+clk_ref port (0.22 to 0.86 ns at ss, 0.15 to 0.59 ns at ff, from the
+detector deck of `make flow-detector`), so the half-period path through
+the clock tree into the falling-edge first stage is timed for setup and
+hold.
 
 The slow Liberty is timed at the slow ring's fastest period over supply,
 temperature and passives (`spice/lipod_timing.spice`). The slow process with
@@ -249,12 +316,10 @@ are in `doc/mismatch.rst`. The design review of the plan is kept in
 
 ## 8. Open items
 
-Items not built or not met are listed in `signoff/pending`, which CI prints.
-These are the real-number model and its three rows, the logic's bench
-around the model, the logic's flow rows (setup, hold, pulse width and
-routing, to be timed at the pairings of `spice/lipod_timing.spice` after the
-count logic is rebuilt for speed), and the second circuit fault, which must
-move a figure of the model. The stretch row `repeatability` is missed and
-stands there with its figure, an estimate from .noise by
-`tcl/bench/jitter.tcl` (`doc/failures/ring_flicker_repeatability.rst`). The
-system-clock wrapper and the array of stress rings are later work.
+Items not met are listed in `signoff/pending`, which CI prints. Only the
+stretch row `repeatability` stands there, missed after three recorded
+attempts, with its best figure, an estimate from .noise by
+`tcl/bench/jitter.tcl` (`doc/failures/ring_flicker_repeatability.rst`).
+Meeting it at N = 110 would need about 2.3 times the ring power, beyond the
+power row. The array of stress rings sharing one reference and one counter
+is later work.
