@@ -237,8 +237,8 @@ design runs sharing the machine for its first half hour, against the 30
 minutes aimed at. The rows of `signoff/lipod.toml` took 2372 s and its
 three faults 1345 s, most of it the model bench replayed at three corners
 for the fault `trim_bits_reversed`. The trim searches that every
-transistor bench makes (63 in one run, 30 of them on the trim row) take
-most of the rest.
+transistor bench makes (about 65 in one run, 30 of them on the trim row)
+take most of the rest.
 
 ## 7. Verification
 
@@ -268,9 +268,12 @@ where trtol 1 at 20 ps gave 46.51). A whole-circuit run stops 2 ns after
 done rises.
 
 The real-number model (`model/`, `doc/model.rst`) is fitted at each corner
-by the `model` bench from short transients of the extracted core at nine
-supply, temperature and code points and two threshold shifts, with the
-gap 1 - f_stress/f_ref fitted as a quantity of its own. The bench then
+by the `model` bench from transients of the extracted core: the trim
+search at 1.8 V and 27 C, code 0 over whole beats at the four ends of the
+supply and temperature range and at 1.8 V and 27 C, and three threshold
+shifts (8, 16 and 24 mV), with the gap 1 - f_stress/f_ref fitted as a
+quantity of its own. The trimmed code at the corner is run over whole
+beats as the check point and is never fitted. The bench then
 runs the model with the count logic in Icarus: the zero-shift N at the
 corner against the transistors' N over whole beats, and the full shift
 sweep to 3 % with N1 and N2 counted by the RTL and converted as firmware
