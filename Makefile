@@ -84,7 +84,6 @@ LABEL ?=
 datasheet:
 	@test -n "$(LABEL)" || { echo "datasheet: LABEL must name the run in $(RUN)"; exit 1; }
 	@command -v gnuplot >/dev/null || DEBIAN_FRONTEND=noninteractive apt-get install -y -qq gnuplot-nox
-	@echo 'package require csv' | tclsh >/dev/null 2>&1 || DEBIAN_FRONTEND=noninteractive apt-get install -y -qq tcllib
 	tclsh tcl/datasheet.tcl $(RUN) "$(LABEL)" doc/datasheet_figures.rst
 	tclsh tcl/plots.tcl $(RUN) "$(LABEL)" doc
 
@@ -147,8 +146,8 @@ logic-reset:
 # Count logic through the stock flow
 # ----------------------------------------------------------------------------
 # flow builds the count logic from source with ORFS into build/flow, on two
-# cores, and prints the figures of the flow bench, which times the routed
-# design at each pairing. flow-detector runs the deck behind the detector
+# cores. The flow bench of signoff/lipod.toml times the routed design at
+# each pairing (tclsh tcl/bench/flow.tcl prints the same by hand). flow-detector runs the deck behind the detector
 # delays of flow/lipod_count.sdc, outside CI.
 
 FLOW_HOME  ?= /opt/orfs/flow
@@ -168,7 +167,6 @@ $(FLOW_ODB): rtl/lipod_count.sv spice/lipod_timing.spice $(wildcard flow/*.mk fl
 	rm -rf $(FLOW_WORK)
 	@mkdir -p $(FLOW_WORK)
 	$(FLOW_MAKE) finish > $(FLOW_WORK)/orfs.log 2>&1 || { tail -30 $(FLOW_WORK)/orfs.log; exit 1; }
-	tclsh tcl/bench/flow.tcl $(FLOW_WORK)
 
 flow-detector: build/xschem/lipod_beat.spice
 	@mkdir -p build/flow-detector

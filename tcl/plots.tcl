@@ -7,7 +7,7 @@
 
 lappend auto_path [file dirname [file normalize [info script]]]
 package require lipod
-package require csv
+source [file join [file dirname [file normalize [info script]]] datasheet.tcl]
 
 if {[llength $argv] != 3} {
     puts stderr "usage: plots.tcl RUN_FOLDER LABEL OUT_FOLDER"
@@ -25,46 +25,22 @@ set colours {tt "#1f4e9c" ss "#b03a2e" ff "#2e8b57"}
 # Readers
 # ----------------------------------------------------------------------------
 
-proc read_text {path} {
-    if {![file readable $path]} {
-        error "plots: $path cannot be read"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-# Figures printed by one bench run, as name = value lines.
-proc run_figures {folder} {
-    set figures [dict create]
-    foreach line [split [read_text [file join $folder command.log]] \n] {
-        if {[regexp {^(\w+) = (\S+)$} $line -> name value]} {
-            dict set figures $name $value
-        }
-    }
-    return $figures
-}
-
 proc figure_of {folder name} {
-    set figures [run_figures $folder]
-    if {![dict exists $figures $name]} {
-        error "plots: $folder printed no $name"
-    }
-    return [dict get $figures $name]
+    ::datasheet::log_figure [::datasheet::bench_log [file join $folder command.log]] $name
 }
 
 # Rows of values.csv whose row name matches, as {where value} pairs.
 proc row_values {spec row} {
-    set lines [split [string trim [read_text [file join $spec values.csv]]] \n]
-    if {[lindex $lines 0] ne "row,where,value,unit,netlist"} {
+    set path [file join $spec values.csv]
+    set lines [split [string trim [::datasheet::read_text $path]] \n]
+    if {[string trim [lindex $lines 0]] ne "row,where,value,unit,netlist"} {
         error "plots: values.csv has an unknown header"
     }
     set found {}
     foreach line [lrange $lines 1 end] {
-        lassign [csv::split $line] name where value
+        lassign [::datasheet::csv_fields [string trimright $line \r] $path] name where value
         if {$name eq $row} {
-            if {![string is double -strict $value]} {
+            if {![::datasheet::is_number $value]} {
                 error "plots: $row at $where is '$value'"
             }
             lappend found $where $value

@@ -125,6 +125,14 @@ proc ::lipod::_model_field {point key} {
     return $value
 }
 
+proc ::lipod::_model_fitted {row fit} {
+    set fitted 0.0
+    foreach term $row coefficient $fit {
+        set fitted [expr {$fitted + $term * $coefficient}]
+    }
+    return $fitted
+}
+
 proc ::lipod::_model_offsets {point} {
     variable model_vdd_nominal
     variable model_temp_nominal
@@ -155,9 +163,7 @@ proc ::lipod::model_fit_ref {points} {
     set fit [least_squares $rows $values]
     set worst 0.0
     foreach row $rows value $values {
-        set fitted 0.0
-        foreach term $row coefficient $fit { set fitted [expr {$fitted + $term * $coefficient}] }
-        set worst [expr {max($worst, abs(exp($value - $fitted) - 1.0) * 1e6)}]
+        set worst [expr {max($worst, abs(exp($value - [_model_fitted $row $fit]) - 1.0) * 1e6)}]
     }
     lassign $fit log_period per_v per_c per_vc
     return [dict create ref_period_ns [expr {exp($log_period)}] ref_period_per_v $per_v \
@@ -183,9 +189,7 @@ proc ::lipod::model_fit_gap {points} {
     set fit [least_squares $rows $values]
     set worst 0.0
     foreach row $rows value $values {
-        set fitted 0.0
-        foreach term $row coefficient $fit { set fitted [expr {$fitted + $term * $coefficient}] }
-        set worst [expr {max($worst, abs($value - $fitted) * 1e6)}]
+        set worst [expr {max($worst, abs($value - [_model_fitted $row $fit]) * 1e6)}]
     }
     lassign $fit g0 gv gt gvt gc
     return [dict create gap_0 $g0 gap_per_v $gv gap_per_c $gt gap_per_vc $gvt gap_per_code $gc \
