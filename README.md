@@ -137,7 +137,9 @@ The figures are listed in the following table with the run that made them:
 run of `.ci/run` on commit 721a762 on 2026-12-24, with 10 mismatch samples
 a corner on the trim row. signoff's table marks the transistor figures
 "schematic" because the detector in the same netlist is its schematic; the
-core in every one of them is the extracted layout. `doc/extraction.rst`
+core in every one of them is the extracted layout. A second clean-clone
+run on ee649cd gave every row figure of `signoff/lipod.toml` again, equal
+line for line in its values.csv. `doc/extraction.rst`
 sets them against the schematic, and `doc/datasheet.rst` gives every row at
 each corner.
 
