@@ -51,7 +51,7 @@ LAYOUT     := build/layout/lipod_core.gds
 LVS        := build/lvs/lipod_core.spice
 CORE_CELLS := lipod_ring lipod_trim lipod_header
 
-.PHONY: layout lvs plot
+.PHONY: layout lvs plot coupling gradient
 
 layout: $(LAYOUT) $(LVS)
 
@@ -69,6 +69,17 @@ $(LVS): tcl/lvs_netlist.tcl spice/lipod_core.spice $(CORE_CELLS:%=build/xschem/%
 
 plot: $(LAYOUT)
 	$(PYTHON_EXE) layout/lipod_plot.py $(LAYOUT) doc/lipod_core_layout.png
+
+# Outside CI: the extracted capacitances between the two rings' nets, and
+# the trimmed count at tt under a threshold gradient along and across the
+# row (figures kept in doc/coupling.rst and doc/gradient.rst).
+
+coupling: layout
+	signoff extract signoff/lipod_core.toml lipod_core
+	tclsh tcl/bench/coupling.tcl build/extracted/lipod_core.spice
+
+gradient: netlists cosim layout
+	signoff sim sweeps/gradient.toml gradient --corner tt --out build/gradient
 
 # ----------------------------------------------------------------------------
 # Datasheet figures
@@ -107,8 +118,9 @@ block: netlists
 # Main job at the typical corner
 # ----------------------------------------------------------------------------
 # Trim, N1, a 1 % aging step on the stress ring, N2 and the conversion.
+# It needs the netlists, the cosim library and the drawn core, not the flow.
 
-odometer: all
+odometer: netlists cosim layout
 	@tclsh tcl/odometer.tcl
 
 # ----------------------------------------------------------------------------

@@ -104,6 +104,41 @@ test lines-4 {no devices fail} -body {
     lipod::aging_lines {} 0.01
 } -returnCodes error -match glob -result {*no device*}
 
+test lines-5 {each device takes its own shift} -body {
+    set devices [list \
+        [dict create path x.a model sky130_fd_pr__nfet_01v8 nets {}] \
+        [dict create path x.b model sky130_fd_pr__pfet_01v8 nets {}]]
+    lipod::threshold_lines $devices {0.003 -0.001} grad
+} -result [list \
+    {alter @m.x.a.msky130_fd_pr__nfet_01v8[delvto] = grad_0 + 0.003} \
+    {alter @m.x.b.msky130_fd_pr__pfet_01v8[delvto] = grad_1 - -0.001}]
+
+test lines-6 {a shift list of another length fails} -body {
+    lipod::threshold_lines [list [dict create path x.a model sky130_fd_pr__nfet_01v8 nets {}]] {0.001 0.002}
+} -returnCodes error -match glob -result {*2 shifts for 1 devices*}
+
+test stage-1 {each device of the renumbered core takes its stage from a ring net} -body {
+    set cells [lipod::read_netlist $core]
+    lmap device [lipod::ring_devices $cells str] { lipod::device_stage $device str }
+} -result {stage0 stage0 stage0 stage3 buf_a2}
+
+test stage-2 {the reference ring's stages, drain and source either way} -body {
+    set cells [lipod::read_netlist $core]
+    set devices [lipod::ring_devices $cells ref]
+    set swapped [lindex $devices 0]
+    lassign [dict get $swapped nets] drain gate source body
+    dict set swapped nets [list $source $gate $drain $body]
+    lmap device [list {*}$devices $swapped] { lipod::device_stage $device ref }
+} -result {stage1 buf_a2 stage1}
+
+test stage-3 {a device on two stages fails} -body {
+    lipod::device_stage [dict create path x.m nets {xdut.xcore.xring_ref_ring1 g xdut.xcore.xring_ref_ring2}] ref
+} -returnCodes error -match glob -result {*no single stage*}
+
+test stage-4 {a device off the ring fails} -body {
+    lipod::device_stage [dict create path x.m nets {xdut.xcore.vring_ref g xdut.xcore.vss}] ref
+} -returnCodes error -match glob -result {*no single stage*}
+
 test figures-1 {printed figures are read} -body {
     lipod::figures "x\nperiod = 2.5e-09\nn1 = 95\n" {period n1}
 } -result {period 2.5e-09 n1 95}

@@ -140,4 +140,41 @@ test wave-3 {a garbled line fails} -setup {
     removeFile garbled.txt
 } -returnCodes error -match glob -result {*not numeric*}
 
+# Edges of a period swinging by amplitude (ppm, peak) around period once
+# every beat cycles
+proc swinging_edges {period amplitude beat cycles} {
+    set edges {0.0}
+    for {set k 0} {$k < $cycles} {incr k} {
+        set this [expr {$period * (1 + $amplitude * 1e-6 * sin(2 * acos(-1) * $k / $beat))}]
+        lappend edges [expr {[lindex $edges end] + $this}]
+    }
+    return $edges
+}
+
+test swing-1 {a 100 ppm peak swing reads 200 ppm peak to peak} -body {
+    set edges [swinging_edges 3e-9 100 40 80]
+    format %.0f [dict get [lipod::period_swing $edges 0 [lindex $edges 40]] ppm]
+} -result 200
+
+test swing-2 {a steady period reads no swing and the mean period} -body {
+    set edges [swinging_edges 3e-9 0 40 50]
+    set swing [lipod::period_swing $edges 1e-9 1e-6]
+    list [format %.1f [dict get $swing ppm]] [format %.4g [dict get $swing mean]] [dict get $swing cycles]
+} -result {0.0 3e-09 49}
+
+test swing-3 {one long cycle counts whichever end of the window it lies at} -body {
+    set early [list 0 3.0 6.003 9.003 12.003 15.003]
+    set late  [list 0 3.0 6.0 9.0 12.0 15.003]
+    list [format %.0f [dict get [lipod::period_swing $early 0 20] ppm]] \
+        [format %.0f [dict get [lipod::period_swing $late 0 20] ppm]]
+} -result {1000 1000}
+
+test swing-4 {too few edges in the window fail} -body {
+    lipod::period_swing {1 2 3 4 5 6} 2.5 4.5
+} -returnCodes error -match glob -result {*too few cycles*}
+
+test swing-5 {a garbled window limit fails} -body {
+    lipod::period_swing {1 2 3 4 5 6} 0 x
+} -returnCodes error -match glob -result {*not a number*}
+
 cleanupTests

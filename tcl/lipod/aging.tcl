@@ -3,7 +3,7 @@
 # ----------------------------------------------------------------------------
 
 namespace eval ::lipod {
-    namespace export aging_save aging_lines ring_devices device_totals
+    namespace export aging_save aging_lines threshold_lines ring_devices device_stage device_totals
 }
 
 # ----------------------------------------------------------------------------
@@ -117,12 +117,23 @@ proc ::lipod::aging_lines {devices shift {tag age}} {
     if {![string is double -strict $shift]} {
         error "lipod: shift '$shift' is not a number" {} {LIPOD ARGS}
     }
+    return [threshold_lines $devices [lrepeat [llength $devices] $shift] $tag]
+}
+
+# One shift for each device, in the order of the saved values
+proc ::lipod::threshold_lines {devices shifts {tag age}} {
     if {[llength $devices] == 0} {
         error "lipod: no device to age" {} {LIPOD ARGS}
     }
+    if {[llength $shifts] != [llength $devices]} {
+        error "lipod: [llength $shifts] shifts for [llength $devices] devices" {} {LIPOD ARGS}
+    }
     set lines {}
     set index 0
-    foreach device $devices {
+    foreach device $devices shift $shifts {
+        if {![string is double -strict $shift]} {
+            error "lipod: shift '$shift' is not a number" {} {LIPOD ARGS}
+        }
         switch -glob -- [dict get $device model] {
             *nfet* { set sign + }
             *pfet* { set sign - }
@@ -134,4 +145,35 @@ proc ::lipod::aging_lines {devices shift {tag age}} {
         incr index
     }
     return $lines
+}
+
+# ----------------------------------------------------------------------------
+# Stage of a ring device
+# ----------------------------------------------------------------------------
+# A device belongs to the stage whose output it drives. Extraction may swap
+# drain and source, so the terminal that is a ring net names the stage: a
+# stage node, the tap (stage 3), the NAND stack (stage 0) or a buffer net.
+
+proc ::lipod::device_stage {device ring {prefix xdut.xcore}} {
+    lassign [dict get $device nets] drain gate source
+    set patterns [list \
+        "xring_${ring}_ring(\\d)"        stage \
+        "tap_${ring}"                     stage3 \
+        "xring_${ring}_nand_stack"        stage0 \
+        "xring_${ring}_buffer_(\[ab\])" buf_%s1 \
+        "${ring}_(\[ab\])"              buf_%s2]
+    set stages {}
+    foreach net [list $drain $source] {
+        set net [core_net $net $prefix]
+        foreach {pattern stage} $patterns {
+            if {[regexp "^$pattern\$" $net -> part]} {
+                lappend stages [expr {$stage eq "stage" ? "stage$part" : [format $stage $part]}]
+            }
+        }
+    }
+    set stages [lsort -unique $stages]
+    if {[llength $stages] != 1} {
+        error "lipod: device [dict get $device path] has no single stage of ring $ring ($stages)" {} {LIPOD NETLIST}
+    }
+    return [lindex $stages 0]
 }

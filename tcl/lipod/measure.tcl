@@ -3,7 +3,7 @@
 # ----------------------------------------------------------------------------
 
 namespace eval ::lipod {
-    namespace export read_wave crossings mean_period beat_window count_from_periods worst
+    namespace export read_wave crossings mean_period beat_window period_swing count_from_periods worst
 }
 
 # ----------------------------------------------------------------------------
@@ -86,6 +86,37 @@ proc ::lipod::mean_period {edges {skip 0}} {
         error "lipod: [llength $edges] edges leave too few cycles after skipping $skip" {} {LIPOD WAVE}
     }
     return [expr {([lindex $used end] - [lindex $used 0]) / $cycles}]
+}
+
+# ----------------------------------------------------------------------------
+# Period swing
+# ----------------------------------------------------------------------------
+# Peak-to-peak spread of the cycle-by-cycle period between from and until,
+# in ppm of the mean period. Pulling between the rings shows as a swing at
+# the beat frequency, so until is normally the end of a whole beat.
+
+proc ::lipod::period_swing {edges from until} {
+    foreach value [list $from $until] {
+        if {![string is double -strict $value]} {
+            error "lipod: window limit '$value' is not a number" {} {LIPOD ARGS}
+        }
+    }
+    set used {}
+    foreach edge $edges {
+        if {$edge >= $from && $edge <= $until} { lappend used $edge }
+    }
+    if {[llength $used] < 4} {
+        error "lipod: [llength $used] edges between $from and $until leave too few cycles" {} {LIPOD WAVE}
+    }
+    set periods {}
+    foreach first [lrange $used 0 end-1] second [lrange $used 1 end] {
+        lappend periods [expr {$second - $first}]
+    }
+    set low  [tcl::mathfunc::min {*}$periods]
+    set high [tcl::mathfunc::max {*}$periods]
+    set mean [expr {([lindex $used end] - [lindex $used 0]) / [llength $periods]}]
+    return [dict create cycles [llength $periods] mean $mean min $low max $high \
+        ppm [expr {($high - $low) / $mean * 1e6}]]
 }
 
 # ----------------------------------------------------------------------------
