@@ -229,11 +229,25 @@ model-lint:
 # Sign-off
 # ----------------------------------------------------------------------------
 # Only SIGNOFF PASS is signed off. OPEN passes here while every failing item
-# stands in signoff/pending.
+# stands in signoff/pending. The configurations run side by side, so the
+# core alone's long pulling runs overlap the whole circuit's rows; each log
+# is printed whole once its run ends.
+
+SIGNOFF_JOBS       ?= 3
+SIGNOFF_JOBS_lipod ?= 5
 
 signoff: all
 	@echo "signoff/pending:"; sed 's/^/  /' signoff/pending
-	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+	@mkdir -p build/logs
+	@pids=""; for config in $(CONFIGS); do \
+	    name=$$(basename $$config .toml); \
+	    jobs=$$( [ "$$name" = lipod ] && echo $(SIGNOFF_JOBS_lipod) || echo $(SIGNOFF_JOBS) ); \
+	    signoff run $$config -j $$jobs > build/logs/$$name.signoff.log 2>&1 & pids="$$pids $$!:$$name"; \
+	done; \
+	status=0; for entry in $$pids; do \
+	    wait $${entry%%:*} || status=1; \
+	    echo "==== signoff run signoff/$${entry#*:}.toml"; cat build/logs/$${entry#*:}.signoff.log; \
+	done; exit $$status
 
 clean:
 	rm -rf build

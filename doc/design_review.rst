@@ -6,8 +6,12 @@ kit's models and Liberty, and by arithmetic. No simulation was part of the
 review. Each finding below was fixed in the plan, and the last column names
 the bench, test or run that covers it. Cases R13 to R15 came from a second
 reading of the plan after the first circuits were built, R16 to R20 from a
-review of the first cut, R21 to R24 from a review of the revised plan, and
-R25 and R26 from the logic's flow and its bench around the model.
+review of the first cut, R21 to R24 from a review of the revised plan,
+R25 and R26 from the logic's flow and its bench around the model, R27 to
+R29 and R32 from a review of the drawn core, and R33 to R36 from a review
+of the plan for the interleaved pair. R30 and R31 belong to the drawn
+detector and the model over the whole range, which are not built yet
+(``signoff/pending``).
 
 1. Findings
 -----------
@@ -244,3 +248,77 @@ The findings are listed in the following table.
        far inside 0.1 ns (function rows at every corner count within
        1.5). The logic bench runs the model detector at 0.08 and 0.12 ns.
      - logic bench cases ``bounce`` and ``fast_bounce_*``; row ``function``
+   * - R27
+     - The drawn core pulls its rings. Its reference period swings 1,598 ppm
+       peak to peak once a beat at code 0 on the extracted core, against
+       6.5 ppm from the schematic, through 0.55 fF between tap_ref and
+       tap_str where the mirrored trim and dummy banks meet.
+     - medium
+     - The ring pair is redrawn interleaved with a grounded shield between
+       every pair of nets of the two rings, the tap routes included.
+     - row ``pulling`` of ``signoff/lipod_core.toml`` at every corner;
+       ``doc/coupling.rst`` (the capacitances between the two rings)
+   * - R28
+     - The rings are one cell placed twice, mirrored about the nfet rail,
+       so the pfets' gate centroids lie about 40 um apart across the axis
+       and a gradient across it reads as aging.
+     - medium
+     - Both rings interleaved stage by stage in one common-centroid row.
+     - ``make gradient``, recorded in ``doc/gradient.rst``
+   * - R29
+     - CI took 52 to 64 minutes on a clean clone against the 30 minutes
+       aimed at, most of it whole-beat windows in every trim search and
+       the model bench replayed at three corners for one fault.
+     - medium
+     - Short windows once the pulling is gone (R35), the model fault aimed
+       at one run.
+     - README, section 6 (clean-clone wall time and each bench's CPU
+       seconds)
+   * - R32
+     - The README put its results table fifth, and ``make odometer`` built
+       the count logic through the whole stock flow before its first
+       transistor run.
+     - low
+     - Results straight after the block diagram. The odometer depends on
+       the netlists, the cosim library and the drawn core only.
+     - README; ``make odometer`` run from a clean clone with an empty HOME
+   * - R33
+     - Interleaving as first planned would couple the rings about 8 times
+       more than the mirrored drawing: facing met3 lines at 7 of 13 column
+       boundaries and 48 crossings of each pfet-to-nfet line over the other
+       ring's tracks, about 4 fF in all.
+     - high
+     - Each ring its own channel (reference above the pfet row, stress
+       below the nfet row), each stage joined in its own column, a grounded
+       met3 line between columns of different rings, MIMs of the two rings
+       apart, an n-well a ring.
+     - row ``ring_coupling`` of ``signoff/lipod_core.toml`` (sum over
+       switching nets at most 0.01 fF); ``doc/coupling.rst``
+   * - R34
+     - A first pulling budget of 0.02 fF a pair allowed 65 ppm for one
+       pair, took in the rails, and asked for ideal sources and a step at
+       which the benches' own numerical jitter (90 to 200 ppm) hides it.
+     - medium
+     - The sum over switching nets at most 0.01 fF. The pulling row at
+       100 ppm, with the core-alone deck's 0.5 ohm and 1 kohm sources, a
+       5 ps step, Gear and reltol 1e-4.
+     - rows ``pulling`` and ``ring_coupling``
+   * - R35
+     - Short windows with a whole-beat confirm would save only about 29 %
+       of the rows' CPU time, and the faults run two at a time, so the
+       model fault would still take two waves.
+     - medium
+     - No whole-beat run in the trim search, the model bench's fit runs on
+       short windows, the model fault aimed at a project row on the model
+       bench at tt alone. Benches still share no results.
+     - ``make window-check`` (``doc/failures/ring_pulling_window.rst``);
+       README, section 6
+   * - R36
+     - The drawn trim bank gave 0.070 to 0.083 % a code, a range of 2.2 to
+       2.6 % against the specification's 0 to 3.1 %, and the mean code-0
+       gap sat at 1.89 % (ff) to 2.28 % (ss).
+     - medium
+     - Trim units and skew MIM resized for 0.1 % a code at tt and a code-0
+       gap near 2.5 %.
+     - trim bench figures ``step_pct`` and ``range_pct``; row ``trim``;
+       the 30-sample runs in ``doc/mismatch.rst``
