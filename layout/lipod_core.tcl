@@ -73,7 +73,8 @@ proc layer_box {cell layer} {
 
 proc mim_cell {side} {
     set cell [generated sky130_fd_pr__cap_mim_m3_1 w $side l $side]
-    return [dict create cell $cell capm [layer_box $cell mimcap] bbox [layer_box $cell metal3]]
+    return [dict create cell $cell capm [layer_box $cell mimcap] bbox [layer_box $cell metal3] \
+        plate [layer_box $cell metal4]]
 }
 
 proc cell_size {cell} {
@@ -141,116 +142,91 @@ set ring_mim      5.2
 # ----------------------------------------------------------------------------
 # Ring devices and wiring
 # ----------------------------------------------------------------------------
-# Each column holds its pfets above the channel and its nfets below it, one
-# device to a slot. The source is the left strip and the drain the right one.
-#   name   type  role        nf  drain        gate        source       body    column   slot
-set ring_devices {
-    MP3    p     inv_p       1   tap          ring2       vring        vring   stage3   0
-    MN3    n     inv_n       1   tap          ring2       vss          vss     stage3   0
-    MP4    p     inv_p       1   ring4        tap         vring        vring   stage4   0
-    MN4    n     inv_n       1   ring4        tap         vss          vss     stage4   0
-    MP2    p     inv_p       1   ring2        ring1       vring        vring   stage2   0
-    MN2    n     inv_n       1   ring2        ring1       vss          vss     stage2   0
-    MP5    p     inv_p       1   ring5        ring4       vring        vring   stage5   0
-    MN5    n     inv_n       1   ring5        ring4       vss          vss     stage5   0
-    MP1    p     inv_p       1   ring1        ring0       vring        vring   stage1   0
-    MN1    n     inv_n       1   ring1        ring0       vss          vss     stage1   0
-    MP6    p     inv_p       1   ring6        ring5       vring        vring   stage6   0
-    MN6    n     inv_n       1   ring6        ring5       vss          vss     stage6   0
-    MP0A   p     nand_p      1   ring0        en          vring        vring   stage0   0
-    MN0B   n     nand_n      1   nand_stack   en          vss          vss     stage0   0
-    MP0B   p     nand_p      1   ring0        ring6       vring        vring   stage0   1
-    MN0A   n     nand_n      1   ring0        ring6       nand_stack   vss     stage0   1
-    MPB2   p     buf_out_p   1   out_b        buffer_b    vring        vring   buf_b2   0
-    MNB2   n     buf_out_n   1   out_b        buffer_b    vss          vss     buf_b2   0
-    MPB1   p     buf_in_p    1   buffer_b     ring6       vring        vring   buf_b1   0
-    MNB1   n     buf_in_n    1   buffer_b     ring6       vss          vss     buf_b1   0
-    MPA1   p     buf_in_p    1   buffer_a     ring6       vring        vring   buf_a1   0
-    MNA1   n     buf_in_n    1   buffer_a     ring6       vss          vss     buf_a1   0
-    MPA2   p     buf_out_p   1   out_a        buffer_a    vring        vring   buf_a2   0
-    MNA2   n     buf_out_n   1   out_a        buffer_a    vss          vss     buf_a2   0
+# Both rings share one row of stage columns, each with its pfets in the upper
+# row and its nfets in the lower one. A reference column takes its lines up to
+# the reference channel above the row and a stress column down to the stress
+# channel below it, so no line of one ring meets a track of the other.
+
+# Columns from left to right, common-centroid; a and b are the buffers
+set pair_order {
+    ref 0   str 0   str 1   ref 1   ref 2   str 2   str 3
+    ref 3   ref 4   str 4   str 5   ref 5   ref 6   str 6
+    str a   ref a   ref b   str b
 }
 
-# Columns from left to right, folded so that no node spans more than two
-# stages; a node's MIM sits over the stage that drives it. Gate and drain
-# lines go to the side where their node runs, to keep node tracks short.
-#   column   mim     gate     drain
-set ring_columns {
-    stage3   tap     right    right
-    stage4   ring4   left     right
-    stage2   ring2   right    left
-    stage5   ring5   left     right
-    stage1   ring1   right    left
-    stage6   ring6   left     right
-    stage0   ring0   -        -
-    buf_b2   -       -        -
-    buf_b1   -       -        -
-    buf_a1   -       -        -
-    buf_a2   -       -        -
+# Vertical lines of each column kind, from the column centre
+#   kind   net    x
+set pair_lines {
+    nand   en     -2.2
+    nand   in      0.0
+    nand   out     2.2
+    inv    in     -1.0
+    inv    out     1.0
+    buf    in     -2.2
+    buf    mid     0.0
+    buf    out     2.2
 }
 
-# Channel lines from the pfet row down to the nfet row. Every node lies
-# between two vss shields; the other nets share node lines where those nodes
-# do not run, and an exit takes a track to that edge of the cell.
-#   net          line   exit
-set ring_tracks {
-    vss          0      -
-    ring0        1      -
-    vss          2      -
-    ring1        3      -
-    en           3      right
-    vss          4      -
-    ring2        5      -
-    buffer_a     5      -
-    vss          6      -
-    tap          7      left
-    out_a        7      right
-    vss          8      -
-    ring4        9      -
-    buffer_b     9      -
-    vss          10     -
-    ring5        11     -
-    out_b        11     right
-    vss          12     -
-    ring6        13     -
-    vss          14     -
+# Devices of each column kind. left and right are the nets of the two
+# diffusion strips; a net on two strips of one row is bridged at the row's
+# outer end.
+#   kind   type  role        slot   gate   left    right
+set pair_devices {
+    nand   p     nand_p      -1.3   en     vring   out
+    nand   p     nand_p       1.3   in     out     vring
+    nand   n     nand_n      -1.3   en     vss     stack
+    nand   n     nand_n       1.3   in     stack   out
+    inv    p     inv_p        0.0   in     vring   out
+    inv    n     inv_n        0.0   in     vss     out
+    buf    p     buf_in_p    -1.3   in     vring   mid
+    buf    p     buf_out_p    1.3   mid    vring   out
+    buf    n     buf_in_n    -1.3   in     vss     mid
+    buf    n     buf_out_n    1.3   mid    vss     out
 }
 
-# Nets joined along the nfet row's edge, off the channel
-set ring_local {nand_stack}
+# Channel line of each net, counted outwards from the row. en has no track
+# and crosses its channel to the band.
+#   net      line
+set pair_tracks {
+    ring0    1
+    ring1    1
+    ring2    1
+    tap      1
+    ring4    1
+    ring5    1
+    out_b    1
+    ring6    2
+    out_a    3
+}
 
-set ring_ports {vring en tap out_a out_b vss}
-
-# Offsets from a row's edge facing the channel are counted away from it
 #   name             value
-array set ring_rule {
-    gate_pad         0.55
+array set pair_rule {
+    gate_pad         0.5
     strip_via        0.2
-    line_offset      0.9
-    line_outer       2.0
-    line_m2          0.3
-    line_m3          0.4
-    edge_via         0.19
-    slot_pitch       2.6
-    column_margin    0.9
-    track_pitch      0.6
+    row_gap          0.6
+    rail_width       1.2
+    rail_gap         0.4
+    line_width       0.3
+    edge_margin      0.6
+    fence_width      0.4
+    fence_tap        0.5
+    fence_poly       0.6
+    hole             0.75
+    island           0.6
+    strap_width      0.6
+    mim_gap          0.45
+    mim_keep         1.3
+    halo             8.0
+    plate_margin     0.45
+    min_pitch        5.8
+    channel_margin   0.8
+    track_pitch      0.9
     track_width      0.2
     shield_width     0.3
-    track_margin     0.6
     track_overhang   0.3
-    rail_gap         0.5
-    rail_width       1.2
-    strap_width      0.6
-    strap_margin     0.9
-    mim_clearance    1.8
-    mim_plate        0.2
-    top_plate_via    0.5
-    top_plate_width  0.6
+    channel_end      0.6
+    end_strap        1.0
 }
-
-# ----------------------------------------------------------------------------
-# Ring cell
-# ----------------------------------------------------------------------------
 
 # Kit device as a single-finger cell without a guard ring, measured once
 proc ring_device {type width length side} {
@@ -275,317 +251,377 @@ proc size_of {role} {
     return [lrange $ring_size [expr {$index + 1}] [expr {$index + 2}]]
 }
 
-# One device and its drops to the row edge. side is 1 for the pfet row above
-# the channel and -1 for the nfet row below it; returns the drops as
-# {line_x net} pairs.
-proc draw_device {type role drain gate source x edge side rail_net rail_y gate_x drain_x} {
-    global ring_rule ring_local
-    lassign [size_of $role] width length
-    set info [ring_device $type $width $length [expr {$side > 0 ? "bottom" : "top"}]]
-    lassign [dict get $info diffusion] x1 y1 x2 y2
-    set facing [expr {$side > 0 ? $y1 : $y2}]
-    set pad_to_facing [expr {abs($facing - [dict get $info gate_y])}]
-    set facing_y [expr {$edge + $side * ($ring_rule(gate_pad) + $pad_to_facing)}]
-    set origin_y [expr {$facing_y - $facing}]
-    place [dict get $info cell] $x $origin_y
-
-    set pad_y [expr {$edge + $side * $ring_rule(gate_pad)}]
-    set strip [dict get $info strip_x]
-    set half [expr {$ring_rule(line_m2) / 2.0}]
-    set drops {}
-
-    # Gate, jogged along the pad row to its line
-    set gate_x [expr {$x + $gate_x}]
-    rect metal1 [expr {$x - 0.16}] [expr {$pad_y - 0.13}] [expr {$x + 0.16}] [expr {$pad_y + 0.13}]
-    via via1 $x $pad_y
-    set reach [expr {$gate_x >= $x ? 0.16 : -0.16}]
-    rect metal2 [expr {$x - $reach}] [expr {$pad_y - 0.13}] [expr {$gate_x + ($reach > 0 ? $half : -$half)}] [expr {$pad_y + 0.13}]
-    rect metal2 [expr {$gate_x - $half}] $edge [expr {$gate_x + $half}] [expr {$pad_y + $side * 0.16}]
-    lappend drops $gate_x $gate
-
-    # Source strip on the left, drain strip on the right, each to its rail or line
-    foreach net [list $source $drain] sign {-1 1} line_x [list [expr {$x - $ring_rule(line_offset)}] [expr {$x + $drain_x}]] {
-        set strip_x [expr {$x + $sign * $strip}]
-        if {$net eq $rail_net} {
-            rect metal1 [expr {$strip_x - 0.115}] $facing_y [expr {$strip_x + 0.115}] $rail_y
-            continue
+# Net of a column in the ring's own names (ring0, tap, out_a) and in the core's
+proc stage_net {stage net} {
+    switch $net {
+        in      { set node [expr {$stage in {a b} ? 6 : ($stage + 6) % 7}] }
+        out     {
+            if {$stage in {a b}} { return out_$stage }
+            set node $stage
         }
-        set via_y [expr {$facing_y + $side * $ring_rule(strip_via)}]
-        set toward [expr {$line_x >= $strip_x ? 1 : -1}]
-        rect metal1 [expr {$strip_x - 0.13}] [expr {$via_y - 0.16}] [expr {$strip_x + 0.13}] [expr {$via_y + 0.16}]
-        via via1 $strip_x $via_y
-        rect metal2 [expr {$strip_x - $toward * 0.13}] [expr {$via_y - 0.16}] \
-            [expr {$line_x + $toward * $half}] [expr {$via_y + 0.16}]
-        rect metal2 [expr {$line_x - $half}] $edge [expr {$line_x + $half}] [expr {$via_y + $side * 0.16}]
-        lappend drops $line_x $net
+        mid     { return buffer_$stage }
+        stack   { return nand_stack }
+        default { return $net }
     }
-
-    # Each drop lands on metal3 at the row edge
-    set via_y [expr {$edge + $side * $ring_rule(edge_via)}]
-    foreach {line_x net} $drops {
-        if {$net ni $ring_local} { via via2 $line_x $via_y }
-    }
-    return $drops
+    return [expr {$node == 3 ? "tap" : "ring$node"}]
 }
 
-# Tap strip and stacked met1 and met2 rail, centred on y
-proc draw_rail {type x1 x2 y} {
-    global ring_rule
-    set half [expr {$ring_rule(rail_width) / 2.0}]
-    set contact [expr {$type eq "n" ? "nsc" : "psc"}]
-    set diffusion [expr {$type eq "n" ? "nsd" : "psd"}]
-    rect $diffusion [expr {$x1 + 0.2}] [expr {$y - 0.33}] [expr {$x2 - 0.2}] [expr {$y + 0.05}]
-    rect $contact [expr {$x1 + 0.4}] [expr {$y - 0.225}] [expr {$x2 - 0.4}] [expr {$y - 0.055}]
-    rect locali [expr {$x1 + 0.3}] [expr {$y - 0.305}] [expr {$x2 - 0.3}] [expr {$y + 0.305}]
-    rect mcon [expr {$x1 + 0.4}] [expr {$y + 0.05}] [expr {$x2 - 0.4}] [expr {$y + 0.22}]
-    rect metal1 $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
-    rect via1 [expr {$x1 + 0.3}] [expr {$y + 0.25}] [expr {$x2 - 0.3}] [expr {$y + 0.51}]
-    rect metal2 $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
+proc core_net {ring net} {
+    switch -glob $net {
+        vss              { return vss }
+        tap - en - vring { return ${net}_$ring }
+        out_?            { return ${ring}_[string index $net end] }
+        default          { return xring_${ring}_$net }
+    }
 }
 
-# Column centres, line offsets and row heights, kept in ring_geo
-proc plan_ring {mim} {
-    global ring_devices ring_columns ring_tracks ring_rule ring_geo
-    array unset ring_geo
+proc pair_dir {ring} {
+    return [expr {$ring eq "ref" ? 1 : -1}]
+}
 
-    # Columns
-    set slots [dict create]
-    foreach {name type role nf drain gate source body column slot} $ring_devices {
-        set used [expr {[dict exists $slots $column] ? [dict get $slots $column] : 0}]
-        dict set slots $column [expr {max($slot + 1, $used)}]
-    }
-    set ring_geo(slots) $slots
-    set ring_geo(strap_left) $ring_rule(strap_margin)
-    set x [expr {$ring_rule(strap_margin) + $ring_rule(strap_width) / 2.0 + $ring_rule(column_margin)}]
-    foreach {column mim_net gate_side drain_side} $ring_columns {
-        set ring_geo(gate,$column) 0
-        set ring_geo(drain,$column) $ring_rule(line_offset)
-        foreach role {gate drain} line_side [list $gate_side $drain_side] {
-            if {$line_side eq "-"} continue
-            set sign [expr {$line_side eq "left" ? -1 : 1}]
-            set ring_geo($role,$column) [expr {$sign * $ring_rule(line_outer)}]
-        }
-        if {$gate_side eq $drain_side && $gate_side ne "-"} {
-            set ring_geo(gate,$column) [expr {$sign * $ring_rule(line_offset)}]
-        }
-        set width [expr {[dict get $slots $column] * $ring_rule(slot_pitch)}]
-        if {$mim_net ne "-"} {
-            lassign [dict get $mim bbox] bx1 by1 bx2 by2
-            set width [expr {max($width, $bx2 - $bx1 + 0.6)}]
-        }
-        set width [expr {ceil($width / 0.1) * 0.1}]
-        set ring_geo(centre,$column) [grid [expr {$x + $width / 2.0}]]
-        set x [expr {$x + $width}]
-    }
-    set ring_geo(strap_right) [expr {$x + $ring_rule(column_margin)}]
-    set ring_geo(width) [grid [expr {$ring_geo(strap_right) + $ring_rule(strap_margin)}]]
+# Column centres, row levels and channel lines, kept in pair. The gap between
+# the pfet and nfet rows is centred on y 0.
+proc plan_pair {x0 mim} {
+    global pair pair_order pair_devices pair_tracks pair_rule
+    array unset pair
 
-    # Rows and channel
-    set tallest(p) 0
-    set tallest(n) 0
-    foreach {name type role nf drain gate source body column slot} $ring_devices {
+    lassign [dict get $mim plate] m4_left m4_bottom m4_right
+    set span [expr {$m4_right - $m4_left + $pair_rule(mim_gap)}]
+    set pitch [expr {max($pair_rule(min_pitch), ceil($span / 0.1 - 1e-6) * 0.1)}]
+    set pair(pitch) $pitch
+    set pair(left) $x0
+    set column 0
+    foreach {ring stage} $pair_order {
+        set pair(ring,$column) $ring
+        set pair(stage,$column) $stage
+        set pair(kind,$column) [expr {$stage in {a b} ? "buf" : ($stage == 0 ? "nand" : "inv")}]
+        set pair(centre,$column) [grid [expr {$x0 + ($column + 0.5) * $pitch}]]
+        incr column
+    }
+    set pair(columns) $column
+    set pair(right) [grid [expr {$x0 + $column * $pitch}]]
+    set pair(strap_left) [expr {$x0 - $pair_rule(end_strap)}]
+    set pair(strap_right) [expr {$pair(right) + $pair_rule(end_strap)}]
+
+    # Rows and rails
+    set top 0
+    set bottom 0
+    foreach {kind type role slot gate left right} $pair_devices {
         lassign [size_of $role] width length
-        set tallest($type) [expr {max($tallest($type), $width)}]
+        set side [expr {$type eq "p" ? 1 : -1}]
+        set info [ring_device $type $width $length [expr {$side > 0 ? "bottom" : "top"}]]
+        lassign [dict get $info diffusion] x1 y1 x2 y2
+        set origin [expr {$side * $pair_rule(gate_pad) - [dict get $info gate_y]}]
+        set top [expr {max($top, $origin + $y2)}]
+        set bottom [expr {min($bottom, $origin + $y1)}]
     }
+    set half [expr {$pair_rule(rail_width) / 2.0}]
+    set pair(p_top) $top
+    set pair(rail,str) [grid [expr {$top + $pair_rule(row_gap) + $half}]]
+    set pair(rail,ref) [grid [expr {$pair(rail,str) + 2 * $half + $pair_rule(rail_gap)}]]
+    set pair(rail,vss) [grid [expr {$bottom - $pair_rule(row_gap) - $half}]]
+
+    # The MIMs lie on the gap's centre line, each with its hole in the plate
+    # beyond it on the side of its own ring's channel. The plate stops short
+    # of the channels, so the MIMs must keep Magic's halo from the other
+    # ring's tracks, or their top plates couple to them.
+    lassign [dict get $mim bbox] bx1 by1 bx2 by2
+    set pair(hole_y) [grid [expr {$by2 + $pair_rule(mim_keep) + $pair_rule(island) / 2.0}]]
+    set clear [expr {$by2 + $pair_rule(halo) + 0.1 + $pair_rule(track_width) / 2.0 \
+        - $pair_rule(channel_margin) - $pair_rule(track_pitch)}]
+    set pair(edge) [grid [expr {max($pair(rail,ref) + $half + $pair_rule(edge_margin), $clear)}]]
+    if {$pair(rail,vss) - $half < 0.5 - $pair(edge)} { error "pair: the nfet row reaches past the stress channel" }
+    set pair(land) [expr {$pair(edge) + 0.2}]
+    set pair(plate) [expr {$pair(edge) - $pair_rule(plate_margin)}]
+
+    # Channels
     set lines 0
-    foreach {net line exit} $ring_tracks { set lines [expr {max($lines, $line + 1)}] }
-    foreach type {n p} {
-        set reach($type) [expr {$ring_rule(gate_pad) + 0.35 + $tallest($type) + $ring_rule(rail_gap) + $ring_rule(rail_width) / 2.0}]
+    foreach {net line} $pair_tracks { set lines [expr {max($lines, 2 * $line + 1)}] }
+    set pair(lines) $lines
+    for {set k 0} {$k < $lines} {incr k} {
+        set pair(line,$k) [grid [expr {$pair(edge) + $pair_rule(channel_margin) + $k * $pair_rule(track_pitch)}]]
     }
-    set ring_geo(rail,n) [expr {$ring_rule(rail_width) / 2.0}]
-    set ring_geo(edge,n) [grid [expr {$ring_geo(rail,n) + $reach(n)}]]
-    set ring_geo(edge,p) [grid [expr {$ring_geo(edge,n) + 2 * $ring_rule(track_margin) + ($lines - 1) * $ring_rule(track_pitch)}]]
-    set ring_geo(rail,p) [grid [expr {$ring_geo(edge,p) + $reach(p)}]]
-    set ring_geo(height) [grid [expr {$ring_geo(rail,p) + $ring_rule(rail_width) / 2.0}]]
+    set pair(outer) [grid [expr {$pair(line,[expr {$lines - 1}]) + $pair_rule(channel_end)}]]
 }
 
-# Both rows of devices; returns every drop as {line_x type net}
-proc draw_ring_rows {} {
-    global ring_devices ring_rule ring_geo
-    set drops {}
-    foreach {name type role nf drain gate source body column slot} $ring_devices {
+# Horizontal met2 from a via at x to a line
+proc stub_to {line_x x y} {
+    set toward [expr {$line_x >= $x ? 1 : -1}]
+    rect metal2 [expr {$x - $toward * 0.16}] [expr {$y - 0.16}] [expr {$line_x + $toward * 0.15}] [expr {$y + 0.16}]
+}
+
+# Source strip to its rail. The reference rail lies beyond the stress rail,
+# so a reference drop jumps the stress rail on met2.
+proc source_drop {ring type x from} {
+    global pair pair_rule
+    if {$type eq "n" || $ring eq "str"} {
+        set rail $pair(rail,[expr {$type eq "n" ? "vss" : "str"}])
+        rect metal1 [expr {$x - 0.115}] $from [expr {$x + 0.115}] $rail
+        return
+    }
+    set jump [expr {$pair(rail,str) - $pair_rule(rail_width) / 2.0 - 0.35}]
+    rect metal1 [expr {$x - 0.115}] $from [expr {$x + 0.115}] $jump
+    rect metal1 [expr {$x - 0.13}] [expr {$jump - 0.16}] [expr {$x + 0.13}] [expr {$jump + 0.16}]
+    via via1 $x $jump
+    rect metal2 [expr {$x - 0.16}] [expr {$jump - 0.16}] [expr {$x + 0.16}] [expr {$pair(rail,ref) + 0.16}]
+    via via1 $x $pair(rail,ref)
+}
+
+# Devices, stubs and lines of one column; returns the drops into the
+# ring's channel as {net x} pairs
+proc draw_column {column} {
+    global pair pair_devices pair_lines pair_rule
+    set ring $pair(ring,$column)
+    set stage $pair(stage,$column)
+    set kind $pair(kind,$column)
+    set centre $pair(centre,$column)
+    set lines [dict create]
+    foreach {line_kind net x} $pair_lines {
+        if {$line_kind eq $kind} { dict set lines $net [expr {$centre + $x}] }
+    }
+    set reach [dict create]
+
+    foreach type {p n} {
         set side [expr {$type eq "p" ? 1 : -1}]
-        set rail_net [expr {$type eq "p" ? "vring" : "vss"}]
-        if {$body ne $rail_net} { error "ring: $name body $body is not on the $type row's $rail_net" }
-        if {$nf != 1} { error "ring: $name must be a single finger" }
-        set offset [expr {($slot - ([dict get $ring_geo(slots) $column] - 1) / 2.0) * $ring_rule(slot_pitch)}]
-        set x [expr {$ring_geo(centre,$column) + $offset}]
-        foreach {line_x net} [draw_device $type $role $drain $gate $source $x $ring_geo(edge,$type) $side \
-                $rail_net $ring_geo(rail,$type) $ring_geo(gate,$column) $ring_geo(drain,$column)] {
-            lappend drops [list [grid $line_x] $type $net]
+        set pad_y [expr {$side * $pair_rule(gate_pad)}]
+        set strips [dict create]
+        foreach {device_kind device_type role slot gate left right} $pair_devices {
+            if {$device_kind ne $kind || $device_type ne $type} continue
+            lassign [size_of $role] width length
+            set info [ring_device $type $width $length [expr {$side > 0 ? "bottom" : "top"}]]
+            lassign [dict get $info diffusion] x1 y1 x2 y2
+            set x [expr {$centre + $slot}]
+            set origin [expr {$pad_y - [dict get $info gate_y]}]
+            place [dict get $info cell] $x $origin
+            set inner [expr {$origin + ($side > 0 ? $y1 : $y2)}]
+            set outer [expr {$origin + ($side > 0 ? $y2 : $y1)}]
+
+            rect metal1 [expr {$x - 0.16}] [expr {$pad_y - 0.13}] [expr {$x + 0.16}] [expr {$pad_y + 0.13}]
+            via via1 $x $pad_y
+            stub_to [dict get $lines $gate] $x $pad_y
+            dict lappend reach $gate $pad_y
+
+            foreach net [list $left $right] sign {-1 1} {
+                dict lappend strips $net [list [expr {$x + $sign * [dict get $info strip_x]}] $inner $outer]
+            }
+        }
+
+        # Strips to the rails, to their lines and to each other
+        dict for {net found} $strips {
+            if {$net in {vring vss}} {
+                foreach strip $found { source_drop $ring $type {*}[lrange $strip 0 1] }
+                continue
+            }
+            if {[llength $found] > 1} {
+                set xs [lmap strip $found { lindex $strip 0 }]
+                set outer [lindex $found 0 2]
+                rect metal1 [expr {[tcl::mathfunc::min {*}$xs] - 0.115}] [expr {$outer - $side * 0.26}] \
+                    [expr {[tcl::mathfunc::max {*}$xs] + 0.115}] $outer
+            }
+            if {![dict exists $lines $net]} continue
+            set line_x [dict get $lines $net]
+            set nearest [lindex [lsort -real -index 0 [lmap strip $found {
+                list [expr {abs([lindex $strip 0] - $line_x)}] {*}$strip }]] 0]
+            lassign $nearest distance strip_x inner
+            set via_y [expr {$inner + $side * $pair_rule(strip_via)}]
+            rect metal1 [expr {$strip_x - 0.13}] [expr {$via_y - 0.16}] [expr {$strip_x + 0.13}] [expr {$via_y + 0.16}]
+            via via1 $strip_x $via_y
+            stub_to $line_x $strip_x $via_y
+            dict lappend reach $net $via_y
         }
     }
+
+    # Lines, the ring's own nets on to its channel
+    set dir [pair_dir $ring]
+    set half [expr {$pair_rule(line_width) / 2.0}]
+    set drops {}
+    dict for {net line_x} $lines {
+        set ys [dict get $reach $net]
+        if {$net ne "mid"} {
+            lappend ys [expr {$dir * ($pair(land) + 0.05)}]
+            via via2 $line_x [expr {$dir * $pair(land)}]
+            lappend drops [stage_net $stage $net] $line_x
+        }
+        rect metal2 [expr {$line_x - $half}] [expr {[tcl::mathfunc::min {*}$ys] - 0.15}] \
+            [expr {$line_x + $half}] [expr {[tcl::mathfunc::max {*}$ys] + 0.15}]
+    }
+    if {$kind ne "buf"} { lappend pair(holes) $column [dict get $lines out] }
     return $drops
 }
 
-# Met3 lines across the channel and met2 tracks along it, plus the local
-# nets along the nfet row edge; returns the tracks' ends for the ports
-proc draw_ring_channel {drops} {
-    global ring_tracks ring_local ring_rule ring_geo
-    set shields {}
-    foreach {net line exit} $ring_tracks {
-        set y [grid [expr {$ring_geo(edge,p) - $ring_rule(track_margin) - $line * $ring_rule(track_pitch)}]]
-        if {$net eq "vss"} {
-            lappend shields $y
-        } else {
-            set track($net) $y
-            set span($net) [dict create exit $exit line $line]
-        }
+# Well over a column's pfets, out to a tap under its own ring's rail
+proc draw_well {column} {
+    global pair pair_devices pair_rule
+    set slots {}
+    foreach {kind type role slot gate left right} $pair_devices {
+        if {$kind eq $pair(kind,$column) && $type eq "p"} { lappend slots $slot }
     }
-    set ring_geo(shields) $shields
-
-    set local {}
-    foreach drop $drops {
-        lassign $drop line_x type net
-        if {$net in $ring_local} {
-            dict lappend local $net $line_x
-            continue
-        }
-        if {![info exists track($net)]} { error "ring: net $net has no track" }
-        lappend lines($line_x) $type $net
-        dict lappend span($net) x $line_x
-    }
-    set half [expr {$ring_rule(line_m2) / 2.0}]
-    dict for {net xs} $local {
-        rect metal2 [expr {[tcl::mathfunc::min {*}$xs] - $half}] $ring_geo(edge,n) \
-            [expr {[tcl::mathfunc::max {*}$xs] + $half}] [expr {$ring_geo(edge,n) - $ring_rule(line_m2)}]
-    }
-
-    # Lines, each from its row edge to its net's track
-    set top_end [expr {$ring_geo(edge,p) + $ring_rule(edge_via) + 0.165}]
-    set bottom_end [expr {$ring_geo(edge,n) - $ring_rule(edge_via) - 0.165}]
-    set half [expr {$ring_rule(line_m3) / 2.0}]
-    foreach line_x [array names lines] {
-        set ends {}
-        foreach {type net} $lines($line_x) {
-            dict lappend ends $net [expr {$type eq "p" ? $top_end : $bottom_end}]
-        }
-        set segments {}
-        dict for {net row_ends} $ends {
-            set y1 [tcl::mathfunc::min [expr {$track($net) - 0.2}] {*}$row_ends]
-            set y2 [tcl::mathfunc::max [expr {$track($net) + 0.2}] {*}$row_ends]
-            foreach {other o1 o2} $segments {
-                if {$y1 < $o2 + 0.3 && $o1 < $y2 + 0.3} {
-                    error "ring: drops of $net and $other collide at x $line_x"
-                }
-            }
-            lappend segments $net $y1 $y2
-            rect metal3 [expr {$line_x - $half}] $y1 [expr {$line_x + $half}] $y2
-            via via2 $line_x $track($net)
-            rect metal2 [expr {$line_x - 0.19}] [expr {$track($net) - 0.15}] [expr {$line_x + 0.19}] [expr {$track($net) + 0.15}]
-        }
-    }
-
-    # Tracks, apart from other nets on the same line
-    set half [expr {$ring_rule(track_width) / 2.0}]
-    set ports {}
-    foreach net [array names track] {
-        set xs [dict get $span($net) x]
-        set x1 [expr {[tcl::mathfunc::min {*}$xs] - $ring_rule(track_overhang)}]
-        set x2 [expr {[tcl::mathfunc::max {*}$xs] + $ring_rule(track_overhang)}]
-        switch [dict get $span($net) exit] {
-            left  { set x1 0 }
-            right { set x2 $ring_geo(width) }
-        }
-        dict set ports $net [list $x1 $x2 $track($net) [dict get $span($net) exit]]
-        lappend on_line([dict get $span($net) line]) $net $x1 $x2
-        rect metal2 $x1 [expr {$track($net) - $half}] $x2 [expr {$track($net) + $half}]
-    }
-    foreach line [array names on_line] {
-        foreach {net a1 a2} $on_line($line) {
-            foreach {other b1 b2} $on_line($line) {
-                if {$net ne $other && $a1 < $b2 + 0.3 && $b1 < $a2 + 0.3} {
-                    error "ring: tracks of $net and $other overlap on line $line"
-                }
-            }
-        }
-    }
-    return $ports
+    set x $pair(centre,$column)
+    set rail $pair(rail,$pair(ring,$column))
+    rect nwell [expr {$x + [tcl::mathfunc::min {*}$slots] - 0.75}] [expr {$pair_rule(gate_pad) - 0.2}] \
+        [expr {$x + [tcl::mathfunc::max {*}$slots] + 0.75}] [expr {$rail + 0.45}]
+    rect nsd [expr {$x - 0.3}] [expr {$rail - 0.25}] [expr {$x + 0.3}] [expr {$rail + 0.25}]
+    rect nsc [expr {$x - 0.085}] [expr {$rail - 0.085}] [expr {$x + 0.085}] [expr {$rail + 0.085}]
+    rect locali [expr {$x - 0.17}] [expr {$rail - 0.25}] [expr {$x + 0.17}] [expr {$rail + 0.25}]
+    via mcon $x $rail
 }
 
-# Shields, vss straps tying them at both ends, rails and the n-well
-proc draw_shields {plate_top} {
-    global ring_rule ring_geo
-    set x1 [expr {$ring_geo(strap_left) - $ring_rule(track_overhang)}]
-    set x2 [expr {$ring_geo(strap_right) + $ring_rule(track_overhang)}]
-    set half [expr {$ring_rule(shield_width) / 2.0}]
-    foreach y $ring_geo(shields) {
+# Rails along the row and the vss rail's substrate tap
+proc draw_rails {x2} {
+    global pair pair_rule
+    set x1 $pair(left)
+    set half [expr {$pair_rule(rail_width) / 2.0}]
+    foreach ring {ref str vss} {
+        set y $pair(rail,$ring)
+        rect metal1 $x1 [expr {$y - $half}] [expr {$ring eq "vss" ? $pair(right) : $x2}] [expr {$y + $half}]
+    }
+    set y $pair(rail,vss)
+    set x2 $pair(right)
+    rect psd [expr {$x1 - 0.25}] [expr {$y - 0.25}] [expr {$x2 + 0.25}] [expr {$y + 0.25}]
+    rect psc [expr {$x1 + 0.3}] [expr {$y - 0.085}] [expr {$x2 - 0.3}] [expr {$y + 0.085}]
+    rect locali $x1 [expr {$y - 0.25}] $x2 [expr {$y + 0.25}]
+    rect mcon [expr {$x1 + 0.3}] [expr {$y - 0.085}] [expr {$x2 - 0.3}] [expr {$y + 0.085}]
+}
+
+# Grounded fence on every column boundary, from a substrate tap and a poly
+# line up to met2. The tap alone leaves the gates coupled, because Magic
+# couples poly to poly past any other layer.
+proc draw_fences {} {
+    global pair pair_rule
+    set half [expr {$pair_rule(fence_width) / 2.0}]
+    set tap [expr {$pair_rule(fence_tap) / 2.0}]
+    set low $pair(rail,vss)
+    set top [expr {$pair(p_top) + 0.2}]
+    set high [expr {$pair(rail,str) - $pair_rule(rail_width) / 2.0 - 0.35}]
+    for {set k 0} {$k <= $pair(columns)} {incr k} {
+        set x [expr {$pair(left) + $k * $pair(pitch)}]
+        set poly [expr {$x + $pair_rule(fence_poly)}]
+        rect psd [expr {$x - $tap}] $low [expr {$x + $tap}] $pair(p_top)
+        rect psc [expr {$x - 0.085}] $low [expr {$x + 0.085}] [expr {$pair(p_top) - 0.2}]
+        rect poly [expr {$poly - 0.165}] [expr {$low + 0.6}] [expr {$poly + 0.165}] $top
+        rect polycont [expr {$poly - 0.085}] [expr {$low + 0.7}] [expr {$poly + 0.085}] [expr {$top - 0.1}]
+        rect locali [expr {$x - 0.17}] $low [expr {$poly + 0.17}] $top
+        rect mcon [expr {$x - 0.085}] $low [expr {$x + 0.085}] [expr {$pair(p_top) - 0.2}]
+        rect metal1 [expr {$x - $half}] $low [expr {$x + $half}] $high
+        rect via1 [expr {$x - 0.13}] $low [expr {$x + 0.13}] [expr {$high - 0.1}]
+        rect metal2 [expr {$x - $half}] [expr {-$pair(land) - 0.2}] [expr {$x + $half}] [expr {$pair(land) + 0.2}]
+        foreach sign {-1 1} {
+            rect via2 [expr {$x - 0.14}] [expr {$sign * ($pair(hole_y) - 0.4)}] [expr {$x + 0.14}] [expr {$sign * ($pair(plate) - 0.4)}]
+        }
+    }
+}
+
+# Grounded met3 plate over the row, holding every MIM's bottom plate. Each
+# top plate reaches on met4 a via stack on its node's line through a hole in
+# the plate. The kit cell's bottom plate strip on met4 runs on past the
+# holes to shield each stack from the next column. The MIMs keep more than
+# Magic's 8 um halo from the other ring's channel, where the plate no longer
+# covers the tracks.
+proc draw_plate {mim} {
+    global pair pair_rule
+    rect metal3 [expr {$pair(strap_left) - 0.3}] [expr {-$pair(plate)}] \
+        [expr {$pair(strap_right) + 0.3}] $pair(plate)
+    lassign [dict get $mim plate] m4_left m4_bottom m4_right
+    lassign [dict get $mim capm] cx1 cy1 cx2 cy2
+    set hole $pair_rule(hole)
+    set island [expr {$pair_rule(island) / 2.0}]
+    set strap [expr {$pair_rule(strap_width) / 2.0}]
+    set strip_end [expr {$pair(hole_y) + $hole + 0.2}]
+    foreach {column x} $pair(holes) {
+        set dir [pair_dir $pair(ring,$column)]
+        set y [expr {$dir * $pair(hole_y)}]
+        box values [steps [expr {$x - $hole}]] [steps [expr {$y - $hole}]] [steps [expr {$x + $hole}]] [steps [expr {$y + $hole}]]
+        erase metal3
+        rect metal3 [expr {$x - $island}] [expr {$y - $island}] [expr {$x + $island}] [expr {$y + $island}]
+        via via2 $x $y
+        via via3 $x $y
+
+        set centre $pair(centre,$column)
+        place [dict get $mim cell] $centre 0
+        set reach [expr {min(max($x, $centre + $m4_left + 0.5), $centre + $cx2 - 0.7)}]
+        rect metal4 [expr {min($x, $reach) - $strap}] [expr {$y - $strap}] [expr {max($x, $reach) + $strap}] [expr {$y + $strap}]
+        rect metal4 [expr {$reach - $strap}] [expr {$y - $strap}] [expr {$reach + $strap}] [expr {$dir * ($cy2 - 0.6)}]
+        rect metal4 [expr {$centre + $m4_right - 0.48}] -$strip_end [expr {$centre + $m4_right}] $strip_end
+    }
+}
+
+# Via onto a shield, whose met2 is too narrow to hold it alone
+proc shield_via {x y} {
+    rect metal2 [expr {$x - 0.19}] [expr {$y - 0.17}] [expr {$x + 0.19}] [expr {$y + 0.17}]
+    via via2 $x $y
+}
+
+# Tracks, drops and shields of one ring's channel; exits run to the core edge
+proc draw_channel {ring drops} {
+    global pair pair_tracks pair_rule
+    set dir [pair_dir $ring]
+    set spans [dict create]
+    foreach {net x} $drops {
+        if {$net eq "en"} {
+            set end [expr {$dir * $pair(outer)}]
+            rect metal3 [expr {$x - 0.2}] [expr {$dir * ($pair(land) - 0.2)}] [expr {$x + 0.2}] [expr {$end + $dir * 0.2}]
+            set pair(en,$ring) [list $x $end]
+            continue
+        }
+        if {![dict exists $pair_tracks $net]} { error "pair: net $net has no channel line" }
+        set y [expr {$dir * $pair(line,[expr {2 * [dict get $pair_tracks $net] - 1}])}]
+        rect metal3 [expr {$x - 0.2}] [expr {$dir * ($pair(land) - 0.2)}] [expr {$x + 0.2}] [expr {$y + $dir * 0.2}]
+        via via2 $x $y
+        rect metal2 [expr {$x - 0.19}] [expr {$y - 0.15}] [expr {$x + 0.19}] [expr {$y + 0.15}]
+        dict lappend spans $net $x
+    }
+
+    set half [expr {$pair_rule(track_width) / 2.0}]
+    set used {}
+    dict for {net xs} $spans {
+        set line [dict get $pair_tracks $net]
+        set y [expr {$dir * $pair(line,[expr {2 * $line - 1}])}]
+        set x1 [expr {[tcl::mathfunc::min {*}$xs] - $pair_rule(track_overhang)}]
+        set x2 [expr {[string match out_? $net] ? $pair(exit) : [tcl::mathfunc::max {*}$xs] + $pair_rule(track_overhang)}]
+        foreach {other other_line o1 o2} $used {
+            if {$line == $other_line && $x1 < $o2 + 0.3 && $o1 < $x2 + 0.3} {
+                error "pair: tracks of $net and $other overlap in the $ring channel"
+            }
+        }
+        lappend used $net $line $x1 $x2
+        rect metal2 $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
+        if {![string match out_? $net]} { label [core_net $ring $net] c metal2 }
+        set pair(track,$ring,$net) [list $x1 $x2 $y]
+    }
+
+    # Shields, tied at both ends by straps that rise from the plate
+    set half [expr {$pair_rule(shield_width) / 2.0}]
+    set x1 [expr {$pair(strap_left) - 0.3}]
+    set x2 [expr {$pair(strap_right) + 0.3}]
+    for {set k 0} {$k < $pair(lines)} {incr k 2} {
+        set y [expr {$dir * $pair(line,$k)}]
         rect metal1 $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
         rect metal2 $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
-    }
-    foreach strap_x [list $ring_geo(strap_left) $ring_geo(strap_right)] {
-        set half [expr {$ring_rule(strap_width) / 2.0}]
-        rect metal3 [expr {$strap_x - $half}] 0 [expr {$strap_x + $half}] $plate_top
-        foreach y $ring_geo(shields) {
-            via via1 $strap_x $y
-            via via2 $strap_x $y
+        foreach x [list $pair(strap_left) $pair(strap_right)] {
+            via via1 $x $y
+            shield_via $x $y
         }
-        via via1 $strap_x [expr {$ring_geo(rail,n) - 0.3}]
-        via via2 $strap_x [expr {$ring_geo(rail,n) - 0.3}]
     }
-
-    draw_rail p 0 $ring_geo(width) $ring_geo(rail,n)
-    draw_rail n 0 $ring_geo(width) $ring_geo(rail,p)
-    rect nwell 0 [expr {$ring_geo(edge,p) + 0.1}] $ring_geo(width) $ring_geo(height)
+    set far [expr {$dir * ($pair(line,[expr {$pair(lines) - 1}]) + 0.3)}]
+    set strap [expr {$pair_rule(strap_width) / 2.0}]
+    foreach x [list $pair(strap_left) $pair(strap_right)] {
+        rect metal3 [expr {$x - $strap}] [expr {$dir * ($pair(plate) - 0.1)}] [expr {$x + $strap}] $far
+    }
 }
 
-# MIMs over their stages on one vss plate, each top plate down on met4 to
-# its node's drain line
-proc draw_mims {mim drops} {
-    global ring_columns ring_rule ring_geo
-    lassign [dict get $mim capm] cx1 cy1 cx2 cy2
-    set capm_bottom [expr {$ring_geo(edge,p) + $ring_rule(mim_clearance)}]
-    set plate_top [expr {$capm_bottom + ($cy2 - $cy1) + $ring_rule(mim_plate)}]
-    rect metal3 [expr {$ring_geo(strap_left) - $ring_rule(strap_width) / 2.0}] [expr {$capm_bottom - $ring_rule(mim_plate)}] \
-        $ring_geo(strap_right) $plate_top
-
-    set via_y [expr {$ring_geo(edge,p) - $ring_rule(top_plate_via)}]
-    set half [expr {$ring_rule(top_plate_width) / 2.0}]
-    foreach {column mim_net gate_side drain_side} $ring_columns {
-        if {$mim_net eq "-"} continue
-        set centre $ring_geo(centre,$column)
-        place [dict get $mim cell] [expr {$centre - ($cx1 + $cx2) / 2.0}] [expr {$capm_bottom - $cy1}]
-
-        set line_x {}
-        foreach drop $drops {
-            lassign $drop drop_x type net
-            if {$type eq "p" && $net eq $mim_net && abs($drop_x - $centre) < ($cx2 - $cx1) / 2.0} {
-                set line_x $drop_x
-                break
-            }
-        }
-        if {$line_x eq ""} { error "ring: no drain line of $mim_net under its MIM" }
-        via via3 $line_x $via_y
-        rect metal4 [expr {$line_x - $half}] [expr {$via_y - 0.165}] \
-            [expr {$line_x + $half}] [expr {$capm_bottom + 0.6}]
+proc draw_pair {mim feed_x} {
+    global pair
+    set pair(holes) {}
+    for {set column 0} {$column < $pair(columns)} {incr column} {
+        dict lappend drops $pair(ring,$column) {*}[draw_column $column]
+        draw_well $column
     }
-    return $plate_top
+    draw_rails $feed_x
+    draw_fences
+    draw_plate $mim
+    foreach ring {ref str} { draw_channel $ring [dict get $drops $ring] }
 }
 
-proc draw_ring {} {
-    global ring_mim ring_ports ring_geo
-
-    cellname create lipod_ring
-    load lipod_ring
-    set mim [mim_cell $ring_mim]
-    plan_ring $mim
-    set drops [draw_ring_rows]
-    set tracks [draw_ring_channel $drops]
-    draw_shields [draw_mims $mim $drops]
-
-    set index 1
-    foreach port $ring_ports {
-        if {$port in {vring vss}} {
-            set y $ring_geo(rail,[expr {$port eq "vring" ? "p" : "n"}])
-            port_label $port $index metal1 0 [expr {$y - 0.3}] 0.6 [expr {$y + 0.3}]
-        } else {
-            lassign [dict get $tracks $port] x1 x2 y exit
-            set x [expr {$exit eq "left" ? $x1 : $x2 - 0.3}]
-            port_label $port $index metal2 $x [expr {$y - 0.15}] [expr {$x + 0.3}] [expr {$y + 0.15}]
-        }
-        incr index
-    }
-}
 
 # ----------------------------------------------------------------------------
 # Device rows of the header and trim bank
@@ -1516,20 +1552,21 @@ proc draw_trim {} {
 # ----------------------------------------------------------------------------
 # Core
 # ----------------------------------------------------------------------------
-# The reference half lies above the axis and the stress half is its mirror
-# below. Each half holds its ring, the trim bank west of it with lanes
-# between them, a band of tracks and the header turned to face the ring.
-# The half-drawing procs take side 1 or -1 and mirror y by it.
+# The ring pair lies on the axis, its reference channel above and its stress
+# channel below. Outwards from each channel come the ring's trim bank at the
+# tap (the dummy bank on the stress side), a band of tracks and the header
+# turned to face the row. The half-drawing procs take side 1 or -1 and mirror
+# y by it.
 
 #   name             value
 array set core {
-    strap_left       1.0
-    trim_x           0.5
-    trim_gap         0.5
+    left_margin      1.0
+    feed_width       3.0
+    feed_margin      1.0
+    trim_gap         2.5
     zone_margin      1.5
-    lane_pitch       0.9
+    lane_offset      1.6
     lane_width       0.4
-    lane_margin      0.8
     band_margin      1.8
     band_gap         0.6
     band_end         0.6
@@ -1544,6 +1581,7 @@ array set core {
 #   net        width
 set band_tracks {
     en         signal
+    vring      feed
     meas       signal
     stress     signal
     vdd        supply
@@ -1563,80 +1601,86 @@ proc centre_y {box} {
     return [expr {([lindex $box 1] + [lindex $box 3]) / 2.0}]
 }
 
-# Horizontal met2 stub from x1 to a lane, with its via onto the lane
-proc stub {box x1 lane_x} {
-    global core
-    set y [centre_y $box]
-    set half [expr {max(abs([lindex $box 3] - [lindex $box 1]), 0.3) / 2.0}]
-    set reach [expr {$lane_x > $x1 ? $core(lane_width) / 2.0 : -$core(lane_width) / 2.0}]
-    rect metal2 $x1 [expr {$y - $half}] [expr {$lane_x + $reach}] [expr {$y + $half}]
-    via via2 $lane_x $y
-    return $y
+proc lane {layer x y1 y2 {width 0.4}} {
+    set half [expr {$width / 2.0}]
+    rect $layer [expr {$x - $half}] [expr {min($y1, $y2) - 0.2}] [expr {$x + $half}] [expr {max($y1, $y2) + 0.2}]
 }
 
-proc lane {x y1 y2} {
-    global core
-    set half [expr {$core(lane_width) / 2.0}]
-    rect metal3 [expr {$x - $half}] [expr {min($y1, $y2) - 0.2}] [expr {$x + $half}] [expr {max($y1, $y2) + 0.2}]
+# Met2 from a port edge to x, with a via onto the lane there
+proc tie {x1 y x} {
+    rect metal2 $x1 [expr {$y - 0.15}] [expr {$x + 0.2}] [expr {$y + 0.15}]
+    via via2 $x $y
 }
 
-proc place_half {side plan} {
+# Trim bank west of the tap route, which climbs from the tap's track between
+# two grounded lanes to the bank's tap port. The west lane ties the bank's
+# vss, and on the stress side its bits. The met4 run to the skew MIM is drawn
+# at both taps, so that only the MIM loads them differently.
+proc draw_taps {side plan} {
+    global pair core
     dict with plan {}
-    set tag [expr {$side > 0 ? "ref" : "str"}]
-    set orient [expr {$side > 0 ? 0 : "v"}]
-    place lipod_ring $ring_x 0 $orient
-    identify xring_$tag
-    place lipod_trim $trim_x [expr {$side * $trim_y}] $orient
-    identify xtrim_$tag
-    place lipod_header $header_x [expr {$side * $header_y}] [expr {$side > 0 ? "v" : 0}]
-    identify xhead_$tag
-}
-
-# Trim bank to ring through the lanes; the dummy bank's bits go to vss
-proc draw_lanes {side plan} {
-    dict with plan {}
-    set trim_east [expr {$trim_x + $trim_w}]
-    set ring_west [expr {$ring_x + 0.3}]
+    set ring [expr {$side > 0 ? "ref" : "str"}]
+    set y [expr {$side * $trim_y}]
+    place lipod_trim $trim_x $y [expr {$side > 0 ? 0 : "v"}]
+    identify xtrim_$ring
     foreach net {tap vdd vss t0 t1 t2 t3 t4} {
-        set trim($net) [placed_port lipod_trim $net $trim_x [expr {$side * $trim_y}] $side]
+        set port($net) [placed_port lipod_trim $net $trim_x $y $side]
     }
-    foreach net {tap vring vss en} {
-        set ring($net) [placed_port lipod_ring $net $ring_x 0 $side]
-    }
+    set east [expr {[lindex $port(tap) 2] - 0.1}]
 
-    foreach {lane_net trim_net ring_net} {tap tap tap vss vss vss vring vdd vring} {
-        set x [dict get $lanes $lane_net]
-        set from [stub $trim($trim_net) [expr {$trim_east - 0.1}] $x]
-        set to [stub $ring($ring_net) $ring_west $x]
-        lane $x $from $to
-    }
+    # Route
+    lassign $pair(track,$ring,tap) x1 x2 track_y
+    set tap_y [centre_y $port(tap)]
+    set run_y [expr {$side * $run}]
+    if {$side * ($tap_y - $run_y) < 0.5} { error "core: the skew run misses the $ring tap route" }
+    lane metal3 $route_x $track_y $tap_y
+    rect metal2 [expr {$route_x - 0.19}] [expr {$track_y - 0.15}] [expr {$route_x + 0.19}] [expr {$track_y + 0.15}]
+    via via2 $route_x $track_y
+    tie $east $tap_y $route_x
 
-    set tie_x [dict get $lanes bits]
-    set vss_y [centre_y $trim(vss)]
-    set ties {}
-    foreach bit {t0 t1 t2 t3 t4} {
-        set y [centre_y $trim($bit)]
-        if {$side > 0} {
-            rect metal2 [expr {$trim_east - 0.1}] [expr {$y - 0.15}] [expr {$trim_east + 1.0}] [expr {$y + 0.15}]
-        } else {
-            lappend ties [stub $trim($bit) [expr {$trim_east - 0.1}] $tie_x]
-        }
-    }
+    # Lanes, tied to every shield they cross
+    set west_x [expr {$route_x - $core(lane_offset)}]
+    set east_x [expr {$route_x + $core(lane_offset)}]
+    set ties [list [centre_y $port(vss)]]
     if {$side < 0} {
-        via via2 $tie_x $vss_y
-        lane $tie_x [tcl::mathfunc::min $vss_y {*}$ties] [tcl::mathfunc::max $vss_y {*}$ties]
+        foreach bit {t0 t1 t2 t3 t4} { lappend ties [centre_y $port($bit)] }
+    }
+    foreach tie_y $ties { tie $east $tie_y $west_x }
+    set far [expr {$side > 0 ? [tcl::mathfunc::max {*}$ties] : [tcl::mathfunc::min {*}$ties]}]
+    set first [expr {$side * $pair(line,2)}]
+    lane metal3 $west_x $first $far
+    lane metal3 $east_x $first $run_y
+    for {set k 2} {$k < $pair(lines)} {incr k 2} {
+        foreach x [list $west_x $east_x] { shield_via $x [expr {$side * $pair(line,$k)}] }
     }
 
-    # en leaves the ring on its east side
-    return [stub $ring(en) [expr {$ring_x + $ring_w - 0.3}] [dict get $lanes en]]
+    # Skew run, and the MIM on the stress side
+    lassign [dict get $skew bbox] bx1 by1 bx2 by2
+    lassign [dict get $skew plate] m4_left m4_bottom m4_right
+    set mim_x [expr {$east_x - $core(lane_width) / 2.0 - $bx1}]
+    via via3 $route_x $run_y
+    rect metal4 [expr {$route_x - 0.2}] [expr {$run_y - 0.3}] [expr {$mim_x + $m4_left + 1.0}] [expr {$run_y + 0.3}]
+    if {$side < 0} {
+        place [dict get $skew cell] $mim_x $run_y
+        identify xskew
+    }
+
+    # Bank supply, which the band's vring track takes on met4
+    set vdd_y [centre_y $port(vdd)]
+    tie $east $vdd_y $route_x
+    rect metal3 [expr {$route_x - 0.3}] [expr {$vdd_y - 0.3}] [expr {$route_x + 0.3}] [expr {$vdd_y + 0.3}]
+    via via3 $route_x $vdd_y
+    return $vdd_y
 }
 
-# Band between the row and the header: header drops onto met3 tracks that
-# reach the straps; returns each track's y and width
-proc draw_band {side plan en_y} {
-    global core band_tracks
+# Band between the trim zone and the header: the header drops its ports onto
+# met3 tracks, which met4 lanes from below and the straps reach. Returns
+# each track's y and width.
+proc draw_band {side plan vdd_y} {
+    global pair pair_rule core band_tracks
     dict with plan {}
-    set y [expr {$side * ($row_top + $core(band_margin))}]
+    set ring [expr {$side > 0 ? "ref" : "str"}]
+    set y [expr {$side * $band_y}]
     set tracks {}
     foreach {net kind} $band_tracks {
         set width $core(${kind}_width)
@@ -1644,66 +1688,65 @@ proc draw_band {side plan en_y} {
         dict set tracks $net [list $y $width]
         set y [expr {$y + $side * ($width / 2.0 + $core(band_gap))}]
     }
+    set header_at [expr {$side * $header_y}]
+    place lipod_header $header_x $header_at [expr {$side > 0 ? "v" : 0}]
+    identify xhead_$ring
 
-    # The reference header's stress input is tied to vss
-    set ends [dict create en [list [dict get $lanes en]] meas [list $core(strap_left)] stress {0} \
-        vdd [list [dict get $straps vdd]] vstress [list [dict get $straps vstress]] vss [list [dict get $straps vss]]]
-    foreach net {en meas stress vdd vstress vss} {
+    # Header drops; the reference header's stress input is tied to vss
+    lassign $pair(en,$ring) en_x en_y
+    set half [expr {$core(feed_width) / 2.0}]
+    set ends [dict create en [list $en_x] vring [list [expr {$feed_x - $half}] [expr {$feed_x + $half}] $route_x] \
+        meas [list [dict get $straps meas]] vdd [list [dict get $straps vdd]] \
+        vstress [list [dict get $straps vstress]] vss [list [dict get $straps vss]]]
+    if {$side < 0} { dict set ends stress 0 }
+    foreach net {en vring meas stress vdd vstress vss} {
         set target [expr {$net eq "stress" && $side > 0 ? "vss" : $net}]
-        lassign [placed_port lipod_header $net $header_x [expr {$side * $header_y}] [expr {-$side}]] x1 y1 x2 y2
+        lassign [placed_port lipod_header $net $header_x $header_at [expr {-$side}]] x1 y1 x2 y2
         lassign [dict get $tracks $target] track_y width
         rect metal2 $x1 [expr {$track_y - $side * ($width / 2.0 + 0.1)}] $x2 [expr {($y1 + $y2) / 2.0}]
         rect via2 [expr {$x1 + 0.05}] [expr {$track_y - $width / 2.0 + 0.05}] \
             [expr {$x2 - 0.05}] [expr {$track_y + $width / 2.0 - 0.05}]
         dict lappend ends $target $x1 $x2
     }
-    if {$side > 0} { dict unset ends stress }
     dict for {net xs} $ends {
         lassign [dict get $tracks $net] track_y width
-        set x1 [expr {[tcl::mathfunc::min {*}$xs] - $core(band_end)}]
+        set x1 [expr {$net eq "stress" ? 0 : [tcl::mathfunc::min {*}$xs] - $core(band_end)}]
         set x2 [expr {[tcl::mathfunc::max {*}$xs] + $core(band_end)}]
-        if {$net eq "stress"} { set x1 0 }
         rect metal3 $x1 [expr {$track_y - $width / 2.0}] $x2 [expr {$track_y + $width / 2.0}]
     }
-    lane [dict get $lanes en] $en_y [lindex [dict get $tracks en] 0]
 
-    # Header rail straight down onto the ring rail
-    set ring_rail [placed_port lipod_ring vring $ring_x 0 $side]
-    lassign [placed_port lipod_header vring $header_x [expr {$side * $header_y}] [expr {-$side}]] x1 y1 x2 y2
-    if {$x1 < $ring_x || $x2 > $ring_x + $ring_w} { error "core: the header rail misses the ring rail" }
-    rect metal2 $x1 [centre_y $ring_rail] $x2 [expr {($y1 + $y2) / 2.0}]
+    # Lanes from below: enable, bank supply and the ring's rail
+    set en_track [lindex [dict get $tracks en] 0]
+    set vring_track [lindex [dict get $tracks vring] 0]
+    via via3 $en_x $en_y
+    via via3 $en_x $en_track
+    lane metal4 $en_x $en_y $en_track 0.6
+    via via3 $route_x $vring_track
+    lane metal4 $route_x $vdd_y $vring_track 0.6
+    set rail $pair(rail,$ring)
+    set rail_half [expr {$pair_rule(rail_width) / 2.0}]
+    foreach layer {metal2 metal3} {
+        rect $layer [expr {$feed_x - $half}] [expr {$rail - $rail_half}] [expr {$feed_x + $half}] [expr {$rail + $rail_half}]
+    }
+    foreach layer {via1 via2 via3} {
+        rect $layer [expr {$feed_x - $half + 0.05}] [expr {$rail - $rail_half + 0.05}] \
+            [expr {$feed_x + $half - 0.05}] [expr {$rail + $rail_half - 0.05}]
+    }
+    rect via3 [expr {$feed_x - $half + 0.05}] [expr {$vring_track - $half + 0.05}] \
+        [expr {$feed_x + $half - 0.05}] [expr {$vring_track + $half - 0.05}]
+    rect metal4 [expr {$feed_x - $half}] [expr {$rail - $side * $rail_half}] \
+        [expr {$feed_x + $half}] [expr {$vring_track + $side * $half}]
     return $tracks
 }
 
-# Skew load on the stress tap in the zone west of the lanes, turned so that
-# its bottom plate reaches the vss stub on the west and its top plate runs
-# east on met4 to the tap lane. The reference tap gets the same met4 run
-# without the MIM, so that only the MIM loads the two taps differently.
-proc draw_skew {plan} {
-    dict with plan {}
-    set mim [mim_cell $skew_side]
-    lassign [dict get $mim bbox] bx1 by1 bx2 by2
-    lassign [dict get $mim capm] cx1 cy1 cx2 cy2
-    set vss_y [centre_y [placed_port lipod_trim vss $trim_x [expr {-$trim_y}] -1]]
-    set mx [expr {$zone_x + $bx2}]
-    place [dict get $mim cell] $mx [expr {$vss_y + ($cy1 + $cy2) / 2.0}] 180
-    identify xskew
-    via via2 [expr {$zone_x + 0.9}] $vss_y
-    set tap_x [dict get $lanes tap]
-    foreach y [list $vss_y [expr {-$vss_y}]] {
-        via via3 $tap_x $y
-        rect metal4 [expr {$mx - $cx1 - 0.6}] [expr {$y - 0.3}] [expr {$tap_x + 0.165}] [expr {$y + 0.3}]
-    }
-}
-
-# Supply straps and the meas strap from band to band, the axis rail out to
-# the vss strap, and the ports
+# Supply straps and the meas strap from band to band, the plate out to the
+# vss strap, and the ports
 proc draw_straps {plan ref str} {
-    global core core_ports
+    global pair core core_ports
     dict with plan {}
     set half [expr {$core(supply_width) / 2.0}]
     foreach net {vss vdd vstress meas} {
-        set x [expr {$net eq "meas" ? $core(strap_left) : [dict get $straps $net]}]
+        set x [dict get $straps $net]
         set width [expr {$net eq "meas" ? $core(signal_width) + 0.2 : $core(supply_width)}]
         lassign [dict get $ref $net] top_y track_width
         lassign [dict get $str $net] bottom_y
@@ -1717,101 +1760,85 @@ proc draw_straps {plan ref str} {
     }
 
     set vss_x [dict get $straps vss]
-    rect metal2 [expr {$ring_x + $ring_w - 0.6}] -1.2 [expr {$vss_x + $half}] 1.2
-    rect via2 [expr {$vss_x - $half + 0.05}] -1.1 [expr {$vss_x + $half - 0.05}] 1.1
-    rect metal3 [expr {$vss_x - $half}] -1.2 [expr {$vss_x + $half}] 1.2
+    rect metal3 $pair(strap_right) -1.2 [expr {$vss_x + $half}] 1.2
     rect via3 [expr {$vss_x - $half + 0.05}] -1.1 [expr {$vss_x + $half - 0.05}] 1.1
 
     set index 1
     foreach name $core_ports {
         switch -glob $name {
-            vdd - vstress - vss {
+            vdd - vstress - vss - meas {
                 set x [dict get $straps $name]
-                port_label $name $index metal4 [expr {$x - $half}] 3 [expr {$x + $half}] 4
-            }
-            meas {
-                port_label meas $index metal4 [expr {$core(strap_left) - 0.3}] 3 [expr {$core(strap_left) + 0.3}] 4
+                set width [expr {$name eq "meas" ? 0.3 : $half}]
+                port_label $name $index metal4 [expr {$x - $width}] 3 [expr {$x + $width}] 4
             }
             stress {
                 set y [lindex [dict get $str stress] 0]
                 port_label stress $index metal3 0 [expr {$y - 0.2}] 0.5 [expr {$y + 0.2}]
             }
             t? {
-                set y [centre_y [placed_port lipod_trim $name $trim_x $trim_y 1]]
-                set x [expr {$trim_x + $trim_w}]
-                port_label $name $index metal2 [expr {$x + 0.4}] [expr {$y - 0.15}] [expr {$x + 1.0}] [expr {$y + 0.15}]
+                lassign [placed_port lipod_trim $name $trim_x $trim_y 1] x1 y1 x2 y2
+                set y [expr {($y1 + $y2) / 2.0}]
+                rect metal2 [expr {$x2 - 0.1}] [expr {$y - 0.15}] [expr {$x2 + 1.0}] [expr {$y + 0.15}]
+                port_label $name $index metal2 [expr {$x2 + 0.4}] [expr {$y - 0.15}] [expr {$x2 + 1.0}] [expr {$y + 0.15}]
             }
             ref_? - str_? {
-                set side [expr {[string match ref_* $name] ? 1 : -1}]
-                set y [centre_y [placed_port lipod_ring out_[string index $name end] $ring_x 0 $side]]
-                port_label $name $index metal2 [expr {$core_width - 0.5}] [expr {$y - 0.15}] $core_width [expr {$y + 0.15}]
+                set y [lindex $pair(track,[string range $name 0 2],out_[string index $name end]) 2]
+                port_label $name $index metal2 [expr {$core_width - 0.5}] [expr {$y - 0.1}] $core_width [expr {$y + 0.1}]
             }
         }
         incr index
     }
 }
 
-# Ring outputs run east to the core edge
-proc draw_outputs {side plan} {
-    dict with plan {}
-    foreach port {out_a out_b} {
-        set box [placed_port lipod_ring $port $ring_x 0 $side]
-        set y [centre_y $box]
-        rect metal2 [lindex $box 0] [expr {$y - 0.15}] $core_width [expr {$y + 0.15}]
-    }
-}
-
 proc draw_core {} {
-    global core band_tracks
+    global core band_tracks pair pair_rule ring_mim
 
-    draw_ring
     draw_header
     draw_trim
 
     cellname create lipod_core
     load lipod_core
-    lassign [cell_size lipod_ring] ring_w ring_h
+    set mim [mim_cell $ring_mim]
+    set skew [mim_cell $core(skew_mim)]
     lassign [cell_size lipod_trim] trim_w trim_h
     lassign [cell_size lipod_header] header_w header_h
 
-    # Columns from the west edge
-    lassign [dict get [mim_cell $core(skew_mim)] bbox] bx1 by1 bx2 by2
-    set zone_x [expr {$core(trim_x) + $trim_w + $core(zone_margin)}]
-    set x [expr {$zone_x + ($bx2 - $bx1) + $core(zone_margin)}]
-    set lanes [dict create]
-    foreach net {bits tap vss vring} {
-        dict set lanes $net [grid $x]
-        set x [expr {$x + $core(lane_pitch)}]
-    }
-    set ring_x [grid [expr {$x - $core(lane_pitch) + $core(lane_margin)}]]
-    dict set lanes en [grid [expr {$ring_x + $ring_w + $core(lane_margin)}]]
-    set x [expr {[dict get $lanes en] + $core(strap_margin) + $core(supply_width) / 2.0}]
+    # Columns from the west edge: the pair, the rails' feed and the straps
+    plan_pair [expr {$core(left_margin) + $pair_rule(end_strap) + 0.3}] $mim
+    set feed_x [grid [expr {$pair(strap_right) + 0.3 + $core(feed_margin) + $core(feed_width) / 2.0}]]
+    set x [expr {$feed_x + $core(feed_width) / 2.0 + $core(strap_margin) + $core(supply_width) / 2.0}]
     set straps [dict create]
-    foreach net {vss vdd vstress} {
+    foreach net {vss vdd vstress meas} {
         dict set straps $net [grid $x]
         set x [expr {$x + $core(strap_pitch)}]
     }
     set core_width [grid [expr {max($x - $core(strap_pitch) + $core(supply_width) / 2.0 + $core(strap_margin), $header_w)}]]
+    set pair(exit) $core_width
+    draw_pair $mim [expr {$feed_x + $core(feed_width) / 2.0}]
 
-    # Rows, band and header from the axis outwards
-    set row_top [expr {max($ring_h, $core(trim_gap) + $trim_h)}]
-    set band_height $core(band_margin)
+    # Tap routes, trim zone, band and header from the axis outwards
+    lassign $pair(track,ref,tap) x1 x2
+    set route_x [grid [expr {($x1 + $x2) / 2.0}]]
+    lassign $pair(track,str,tap) x1 x2
+    if {abs(($x1 + $x2) / 2.0 - $route_x) > 0.01} { error "core: the taps are not centred alike" }
+    # The skew MIM lies beside the tap route, so the route must reach past it
+    lassign [dict get $skew bbox] bx1 by1 bx2 by2
+    set run [grid [expr {$pair(outer) + 0.3 + $by2}]]
+    set tap_port [centre_y [cell_port lipod_trim tap]]
+    set trim_y [grid [expr {max($pair(outer) + $core(zone_margin), $run + 0.6 - $tap_port)}]]
+    set band_y [grid [expr {max($trim_y + $trim_h, $run + $by2) + $core(band_margin)}]]
+    set band_top $band_y
     foreach {net kind} $band_tracks {
-        set band_height [expr {$band_height + $core(${kind}_width) + $core(band_gap)}]
+        set band_top [expr {$band_top + $core(${kind}_width) + $core(band_gap)}]
     }
-    set band_top [grid [expr {$row_top + $band_height}]]
 
-    set plan [dict create ring_x $ring_x ring_w $ring_w trim_x $core(trim_x) trim_w $trim_w \
-        trim_y $core(trim_gap) header_x [grid [expr {$core_width - $header_w}]] \
-        header_y [grid [expr {$band_top + $header_h}]] row_top $row_top lanes $lanes \
-        straps $straps zone_x $zone_x core_width $core_width skew_side $core(skew_mim)]
+    set plan [dict create route_x $route_x trim_x [grid [expr {$route_x - $core(trim_gap) - $trim_w}]] \
+        trim_y $trim_y run $run skew $skew band_y $band_y feed_x $feed_x straps $straps \
+        header_x [grid [expr {$core_width - $header_w}]] header_y [grid [expr {$band_top + $header_h}]] \
+        core_width $core_width]
     foreach side {1 -1} {
-        place_half $side $plan
-        set en_y [draw_lanes $side $plan]
-        set band($side) [draw_band $side $plan $en_y]
-        draw_outputs $side $plan
+        set band($side) [draw_band $side $plan [draw_taps $side $plan]]
     }
-    draw_skew $plan
     draw_straps $plan $band(1) $band(-1)
     normalize lipod_core
 }
