@@ -393,6 +393,8 @@ proc draw_column {column} {
             set x [expr {$centre + $slot}]
             set origin [expr {$pad_y - [dict get $info gate_y]}]
             place [dict get $info cell] $x $origin
+            set name [expr {$kind eq "buf" ? "buf_$stage[expr {[string match buf_in* $role] ? 1 : 2}]" : "stage$stage"}]
+            lappend pair(centres) [list $ring $name ${type}fet $x [expr {$origin + ($y1 + $y2) / 2.0}]]
             set inner [expr {$origin + ($side > 0 ? $y1 : $y2)}]
             set outer [expr {$origin + ($side > 0 ? $y2 : $y1)}]
 
@@ -612,6 +614,7 @@ proc draw_channel {ring drops} {
 proc draw_pair {mim feed_x} {
     global pair
     set pair(holes) {}
+    set pair(centres) {}
     for {set column 0} {$column < $pair(columns)} {incr column} {
         dict lappend drops $pair(ring,$column) {*}[draw_column $column]
         draw_well $column
@@ -1858,4 +1861,20 @@ draw_core
 load $top
 puts [format "lipod: %s %.3f x %.3f um" $top {*}[cell_size $top]]
 gds write [file join $out $top.gds]
+
+# Device centres of each ring stage, for the gradient run
+set centres [dict create]
+foreach entry $pair(centres) {
+    lassign $entry ring stage type x y
+    dict lappend centres "$ring $stage $type" [list $x $y]
+}
+set table [open [file join $out lipod_core.stages] w]
+puts $table "# ring stage type x_um y_um, written by layout/lipod_core.tcl"
+foreach key [lsort [dict keys $centres]] {
+    set points [dict get $centres $key]
+    set x [expr {[tcl::mathop::+ {*}[lmap point $points { lindex $point 0 }]] / [llength $points]}]
+    set y [expr {[tcl::mathop::+ {*}[lmap point $points { lindex $point 1 }]] / [llength $points]}]
+    puts $table [format "%s %.3f %.3f" $key $x $y]
+}
+close $table
 quit -noprompt

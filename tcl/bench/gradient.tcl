@@ -73,8 +73,9 @@ lipod::bench::figure gradient_devices [llength $devices]
 # ----------------------------------------------------------------------------
 # Trim, then the count at that code with and without the gradient
 # ----------------------------------------------------------------------------
-# Every count is taken over whole beats at a 10 ps step, because the
-# gradient moves N by a fraction of a count.
+# Every count is taken over two whole beats, because the gradient moves N
+# by a fraction of a count. All counts share the benches' step, so its own
+# error is common to them.
 
 set run  [lipod::bench::ring_deck "lipod gradient"]
 set from [dict get $run from]
@@ -90,7 +91,7 @@ set beat [expr {[dict get $probe n] * [dict get $probe period_ref]}]
 
 proc count {shifts} {
     foreach line [lipod::threshold_lines $::devices $shifts grad] { lipod::bench::command $line }
-    set run [lipod::bench::ring_count [expr {$::from + 2.3 * $::beat}] $::from $::vdd 10p 1]
+    set run [lipod::bench::ring_count [expr {$::from + 2.2 * $::beat}] $::from $::vdd {} 1]
     if {![dict get $run whole_beats] || ![dict exists $run n]} {
         error "lipod: no whole beat at the trimmed code"
     }
