@@ -36,7 +36,7 @@ foreach pair $pairs {
     lassign [list [dict get $pair a] [dict get $pair b]] a b
     if {[lipod::net_ring $a] eq "str"} { lassign [list $b $a] a b }
     puts [format "%-28s %-28s %12.4f  %s" $a $b [expr {$farad * 1e15}] \
-        [expr {[dict get $pair switching] ? "switching" : "static"}]]
+        [expr {[dict get $pair switching] ? "switching" : "one net static"}]]
 }
 
 puts [format "switching_ff = %.6g" [expr {$switching * 1e15}]]
