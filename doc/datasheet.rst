@@ -55,13 +55,13 @@ Block        Contents
 lipod_ring   NAND2 enable stage and six inverters (nfet W 2.2 L 0.40 um,
              pfet W 5.6 L 0.15 um), one 57 fF MIM on each node, two equal
              output buffers and the node ``tap`` for added load
-lipod_trim   31 switched nfet_01v8 units (W 0.42 L 0.30 um) in binary
+lipod_trim   31 switched nfet_01v8 units (W 0.64 L 0.30 um) in binary
              groups of 1 to 16 on ``tap``, driven from the trim bits
 lipod_header PMOS headers from vdd and from vstress onto the ring rail,
              break-before-make, off gates and n-wells on the higher rail,
              nfet clamp that grounds the rail of a stopped ring
 lipod_core   both rings and headers, the trim bank on the reference, a
-             2.55 x 2.55 um skew MIM and a dummy bank at code 0 on the
+             2.85 x 2.85 um skew MIM and a dummy bank at code 0 on the
              stress ring, drawn as one cell
 lipod_beat   TSPC sampler clocked by the stress ring, three more TSPC
              stages, beat level from the third, edge pulse from the second
@@ -287,11 +287,10 @@ Trim is set once per part at 1.8 V and 27 C, and the first code from zero
 whose N reaches 90 is kept. The search works on the ring gap 1/N, which the
 code moves almost linearly. It measures codes 0 and 31, predicts the first
 code that reaches 90 from the line through them, and confirms that code and
-the one below. A wrong guess walks one code at a time. Codes 0 and 31 only
-steer the prediction. Every confirmed code is judged over whole beats, as
-the count judges it, because the rings pull each other's period a little
-once a beat, and a window shorter than a beat reads a gap that depends on
-where in the beat it lies (`Short-window counts off by four near N = 90
+the one below. A wrong guess walks one code at a time. Every code is
+judged from the two ring periods over a 40 ns window, less than a beat.
+That window reads the gap of whole beats only while the rings do not pull
+each other's period (`Short-window counts off by four near N = 90
 <failures/ring_pulling_window.rst>`_).
 
 Trim can only slow the reference, so a part can miss on either side. A part

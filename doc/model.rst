@@ -104,7 +104,7 @@ ref_period_per_v     1/V       as above, ln T0 against supply
 ref_period_per_c     1/C       as above, ln T0 against temperature
 ref_period_per_vc    1/(V C)   as above, supply-temperature term
 gap_0                1         code-0 gaps at five conditions and the trim
-                               search's other whole-beat codes
+                               search's other codes
 gap_per_v            1/V       as above
 gap_per_c            1/C       as above
 gap_per_vc           1/(V C)   as above
@@ -140,21 +140,20 @@ code 0               1.8 V, 27 C and the   0                 whole beats 213 s
                      105 C
 ==================== ===================== ================= =========== ======
 
-The two rings pull each other's period a little once a beat
-(``doc/failures/ring_pulling_window.rst``), so a gap from a 40 ns window
-can be off by several counts at N near 90. Every gap that is fitted or
-checked is therefore taken over whole beats. Only the shift law uses short
-windows, all placed alike in the run, and the sweep rows hold the model to
-its own stress period.
+Every run is judged over the trim search's window, 40 ns from 30 ns, so
+every fitted and checked gap is taken alike. The window holds less than a
+beat, which is exact only while the rings do not pull each other's period
+(``doc/failures/ring_pulling_window.rst``). The sweep rows hold the model
+to its own stress period.
 
 The points of each fit are as follows.
 
 * T0 is fitted to the reference periods of the five code-0 runs (four
   parameters, five points).
-* The gap is fitted to the five code-0 gaps and the trim search's
-  whole-beat codes at 1.8 V and 27 C other than the trimmed code (five
-  parameters, six or seven points). Where the search ran no such code, the
-  short code-31 run takes their place and the bench says so.
+* The gap is fitted to the five code-0 gaps and the trim search's codes
+  at 1.8 V and 27 C other than 0, 31 and the trimmed code (five
+  parameters, six or seven points). Where the search ran no such code, its
+  code-31 run takes their place and the bench says so.
 * The shift law is fitted to the stress periods at 0, 8, 16 and 24 mV (the
   period at zero shift and two parameters, four points).
 
@@ -190,7 +189,7 @@ The figures of the bench are defined in the following table.
 Figure                 Definition
 ====================== =========================================================
 n_transistor           N from the two ring periods of the checked run, over
-                       whole beats
+                       the 40 ns window
 n_model                first N1 latched by the count logic in the model
 n_fit                  1/g at the checked point, from the equations alone
 n_error                abs(n_model - n_transistor), row ``model_agreement``

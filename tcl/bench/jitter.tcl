@@ -38,9 +38,9 @@ set from [dict get $run from]
 set stop [dict get $run stop]
 
 lipod::bench::open_session $deck
-lipod::bench::command "save v(xdut.ref_out) v(xdut.str_out) i(vvdd)"
+lipod::bench::command "save [lipod::bench::ring_vectors] i(vvdd)"
 set trim [lipod::bench::trim $stop $from]
-set here [lipod::bench::ring_count $stop $from $vdd]
+set here [lipod::bench::stage_count $stop $from $vdd]
 set i_vdd [expr {abs([lipod::bench::measure "avg i(vvdd) from=$from to=$stop" i_vdd])}]
 lipod::bench::close_session
 if {![dict exists $here n]} {
@@ -102,3 +102,5 @@ lipod::bench::figure sigma_y_white    [dict get $spread sigma_y_white]
 lipod::bench::figure sigma_y_flicker  [dict get $spread sigma_y_flicker]
 lipod::bench::figure n_sigma_counts   [dict get $spread sigma_n]
 lipod::bench::figure n_3sigma_counts  [dict get $spread n_3sigma]
+
+lipod::bench::cpu_figure

@@ -36,10 +36,10 @@ The blocks are placed in the files listed in the following table.
 | Block        | View         | File                          | Contents |
 |--------------|--------------|-------------------------------|----------|
 | lipod_ring   | xschem leaf  | `xschem/lipod_ring.sch`       | NAND2 enable and six inverters (nfet W 2.2 L 0.40 um, pfet W 5.6 L 0.15 um), one 57 fF MIM per node, two equal output buffers, `tap` node |
-| lipod_trim   | xschem leaf  | `xschem/lipod_trim.sch`       | 5-bit binary bank of 31 switched nfet_01v8 units (W 0.42 L 0.30 um) on `tap` |
+| lipod_trim   | xschem leaf  | `xschem/lipod_trim.sch`       | 5-bit binary bank of 31 switched nfet_01v8 units (W 0.64 L 0.30 um) on `tap` |
 | lipod_header | xschem leaf  | `xschem/lipod_header.sch`     | vdd and vstress PMOS headers, break-before-make, max-rail selector, rail clamp |
 | lipod_beat   | xschem leaf  | `xschem/lipod_beat.sch`       | TSPC sampler, three more TSPC stages, beat from the third, edge pulse from the second and fourth, reset while meas is low |
-| lipod_core   | SPICE, drawn | `spice/lipod_core.spice`, `layout/lipod_core.tcl` | both rings and headers, trim bank, 15 fF skew MIM and dummy bank on the stress ring |
+| lipod_core   | SPICE, drawn | `spice/lipod_core.spice`, `layout/lipod_core.tcl` | both rings and headers, trim bank, 18 fF skew MIM and dummy bank on the stress ring |
 | lipod_top    | SPICE        | `spice/lipod_top.spice`       | core, detector, dummy clock load |
 | lipod_count  | SystemVerilog| `rtl/lipod_count.sv`          | run reset, beat synchroniser, 3- and 8-cycle windows as shift rows, counter in two halves with a registered carry, latch a cycle after the closing edge, done, ovf |
 | lipod_model  | SystemVerilog, real | `model/lipod_model.sv`, `model/lipod_ring_model.sv`, `model/lipod_beat_model.sv` | real-number rings and detector around `rtl/lipod_count.sv`, fitted per corner (`doc/model.rst`) |
@@ -88,10 +88,10 @@ reference cycles after it.
 
 Trim is set once at 1.8 V and 27 C. The search simulates codes 0 and 31,
 predicts the first code whose N reaches 90 from the ring gap 1/N, which the
-code moves almost linearly, and confirms that code and the one below. The
-rings pull each other's period a little once a beat, so every confirmed code
-is judged over whole beats, as the count judges it
-(`doc/failures/ring_pulling_window.rst`).
+code moves almost linearly, and confirms that code and the one below.
+Every code is judged from the two ring periods over a 40 ns window, which
+holds less than a beat. `make window-check` sets that window against whole
+beats at the trimmed code (`doc/failures/ring_pulling_window.rst`).
 
 Firmware converts two counts with the Tcl package in `tcl/lipod`
 (`lipod::shift N1 N2`). The counter gives N from 8 to 254; 255 is the
@@ -270,14 +270,14 @@ where trtol 1 at 20 ps gave 46.51). A whole-circuit run stops 2 ns after
 done rises.
 
 The real-number model (`model/`, `doc/model.rst`) is fitted at each corner
-by the `model` bench from transients of the extracted core: the trim
-search at 1.8 V and 27 C, code 0 over whole beats at the four ends of the
-supply and temperature range and at 1.8 V and 27 C, and three threshold
-shifts (8, 16 and 24 mV), with the gap 1 - f_stress/f_ref fitted as a
-quantity of its own. The trimmed code at the corner is run over whole
-beats as the check point and is never fitted. The bench then
+by the `model` bench from transients of the extracted core, each judged
+over the trim search's 40 ns window: the trim search at 1.8 V and 27 C,
+code 0 at the four ends of the supply and temperature range and at 1.8 V
+and 27 C, and three threshold shifts (8, 16 and 24 mV), with the gap
+1 - f_stress/f_ref fitted as a quantity of its own. The trimmed code at
+the corner is the check point and is never fitted. The bench then
 runs the model with the count logic in Icarus: the zero-shift N at the
-corner against the transistors' N over whole beats, and the full shift
+corner against the transistors' N at the check point, and the full shift
 sweep to 3 % with N1 and N2 counted by the RTL and converted as firmware
 does. The logic bench (`tb/lipod_logic_tb.sv`, `make logic-bench`) drives
 the count logic through the model's rings and detector: known answers
