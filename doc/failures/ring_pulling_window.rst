@@ -14,14 +14,28 @@ over whole beats equals the count. At code 0 (N about 45) the swing is about
 1.5 counts with the beat's own period, about 120 ns. The swing stayed the
 same with ideal supply, mode and trim sources, without the beat detector,
 without the count logic, with a 5 ps step limit, with reltol 1e-5 and with
-Gear integration, and it vanished with the stress ring removed. No element
-shared by the two rings was found to carry it, so its path is not known.
+Gear integration, and it vanished with the stress ring removed.
 
-Fix: every code the trim search confirms is judged over whole beats
+The path is the layout. The extracted netlist of that drawing held 0.55 fF
+between tap_ref and tap_str, where the mirrored trim and dummy banks met
+beside the two taps; every other pair of ring nodes of the two rings held
+at most 0.002 fF. The core alone at code 0 (0.5 ohm supplies, no detector,
+5 ps step, Gear) swung its reference period by 1,597 ppm peak to peak over
+a beat, where the same core from its schematic netlists swings 6.5 ppm, and
+the pulling grows about 2,900 ppm per fF between the taps. The schematic
+benches above never had that capacitor, which is why their sources and
+integration settings changed nothing.
+
+Fix, first: every code the trim search confirms is judged over whole beats
 (lipod::beat_window), and the zero-shift bench takes the count at the corner
 over whole beats too. Those runs use a 50 ps step, which moved both periods
 by 0.07 % alike and left the count within 0.2. Codes 0 and 31, which only
 steer the prediction, keep the short window.
+
+Fix, final: the ring pair is redrawn interleaved with grounded shields
+between every pair of switching nets of the two rings, and none is left in
+the extraction (``doc/coupling.rst``). The swing is now 14 ppm at tt and
+23 ppm at ss and ff (row ``pulling`` of ``signoff/lipod_core.toml``).
 
 Short windows again
 -------------------

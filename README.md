@@ -45,90 +45,7 @@ The blocks are placed in the files listed in the following table.
 | lipod_model  | SystemVerilog, real | `model/lipod_model.sv`, `model/lipod_ring_model.sv`, `model/lipod_beat_model.sv` | real-number rings and detector around `rtl/lipod_count.sv`, fitted per corner (`doc/model.rst`) |
 | flow         | ORFS, sky130hd | `flow/`                     | the count logic placed and routed by the kit's stock flow, timed at each Liberty pairing |
 
-## 2. Pins
-
-The pins of lipod_top and the count logic are listed in the following table.
-
-| Pin       | Direction | Description |
-|-----------|-----------|-------------|
-| vdd       | supply    | nominal core rail, 1.71 to 1.89 V |
-| vstress   | supply    | stress rail, 1.71 to 1.95 V |
-| vss       | ground    | |
-| rst_n     | in        | power-on reset of the logic, asynchronous |
-| stress    | in        | stress mode, stress ring on vstress, reference clamped |
-| meas      | in        | measure mode, both rings on vdd, count runs |
-| t[4:0]    | in        | reference trim code, static during a measurement |
-| n[7:0]    | out       | latched count, held until the next measurement |
-| done      | out       | n valid, cleared when meas falls |
-| ovf       | out       | no second beat edge within 255 reference cycles |
-
-## 3. Operation
-
-With stress and meas low both ring rails are clamped to vss and the detector
-is held in reset. In stress mode the stress ring runs from vstress while the
-reference rail stays clamped, so the reference stays fresh. When meas rises
-both rings run from vdd through identical headers. The logic releases its run
-reset on the reference clock, blanks the start-up edges, clears its counter on
-the first accepted beat edge and latches n on the second.
-
-Every rise or fall of the beat opens a 3-cycle window that covers its own
-bounce, and an edge inside it only restarts that window. A rise outside it
-restarts an 8-cycle window and is accepted once 8 cycles have passed since
-the last such rise, after reset as after any count. Two true falls between
-the accepted rises raise ovf, so a beat too fast to count never latches a
-plausible N. The smallest N counted right is 13.50 to 20.75 over beat duties
-of 40 to 60 % (`tb/lipod_count_tb.sv`), below the smallest N in range (about
-23). The detector moves its outputs just after a rising reference edge, so
-the synchroniser's first stage samples on the falling edge. The count is
-built for the ring's fastest clock: every path between registers is short
-(windows as rows of flip-flops, a counter in two 4-bit halves with a carry
-registered a cycle ahead, terminal count from registered flags of each
-half), and n is loaded a cycle after the closing edge, so done rises 4
-reference cycles after it.
-
-Trim is set once at 1.8 V and 27 C. The search simulates codes 0 and 31,
-predicts the first code whose N reaches 90 from the ring gap 1/N, which the
-code moves almost linearly, and confirms that code and the one below.
-Every code is judged from the two ring periods over a 40 ns window, which
-holds less than a beat. `make window-check` sets that window against whole
-beats at the trimmed code (`doc/failures/ring_pulling_window.rst`).
-
-Firmware converts two counts with the Tcl package in `tcl/lipod`
-(`lipod::shift N1 N2`). The counter gives N from 8 to 254; 255 is the
-overflow value, and every count the counter cannot give is refused with its
-own message.
-
-## 4. Layout
-
-The core is drawn by one Magic script, `layout/lipod_core.tcl`, which `make
-layout` runs in batch with the kit's magicrc. Devices come from the kit's
-own generators; the script places them from tables of device rows and draws
-every wire. The GDS is build output. The core measures 118.5 x 276.8 um,
-32,801 um2.
-
-![Drawn core](doc/lipod_core_layout.png)
-
-The two rings are one ring cell placed twice, mirrored about a shared vss
-rail, so reference stage k sits directly across from stress stage k. Each
-ring node runs on its own met2 track between met1 and met2 shields tied to
-vss at both ends, and each node's MIM sits over the stage that drives it,
-with the bottom plates on one met3 plate tied to vss. The trim bank and the
-stress ring's dummy bank are one cell placed mirrored beside the two taps,
-and the skew MIM sits at the stress tap. The two headers are one cell
-placed mirrored, each with its clamp, and feed their rings through 3 um
-rails.
-
-`signoff/lipod_core.toml` holds the core alone: DRC in KLayout and Magic,
-LVS against the flat schematic that `make lvs` builds
-(`build/lvs/lipod_core.spice`, without estimated wire loads), the reference
-floor at code 31 on the extracted core, and the layout fault. Extraction
-gives 11 to 15 fF of wiring on each ring node where the schematic estimated
-2 fF, so the extracted rings run about 12 % slower than the schematic.
-Magic also counts the met4 over met3 overlap inside each MIM, about 2 fF on
-a ring node, on top of the MIM model; that error is the same on both rings
-and slows them a little.
-
-## 5. Results
+## 2. Results
 
 Every figure is after trim and, unless it says otherwise, comes from the
 extracted core with the detector's schematic and its estimated wire loads.
@@ -194,6 +111,103 @@ The datasheet's plots are made by `make datasheet` from the same run:
 ![Reference frequency](doc/lipod_ring.png)
 
 ![N1 after trim](doc/lipod_trim.png)
+
+## 3. Pins
+
+The pins of lipod_top and the count logic are listed in the following table.
+
+| Pin       | Direction | Description |
+|-----------|-----------|-------------|
+| vdd       | supply    | nominal core rail, 1.71 to 1.89 V |
+| vstress   | supply    | stress rail, 1.71 to 1.95 V |
+| vss       | ground    | |
+| rst_n     | in        | power-on reset of the logic, asynchronous |
+| stress    | in        | stress mode, stress ring on vstress, reference clamped |
+| meas      | in        | measure mode, both rings on vdd, count runs |
+| t[4:0]    | in        | reference trim code, static during a measurement |
+| n[7:0]    | out       | latched count, held until the next measurement |
+| done      | out       | n valid, cleared when meas falls |
+| ovf       | out       | no second beat edge within 255 reference cycles |
+
+## 4. Operation
+
+With stress and meas low both ring rails are clamped to vss and the detector
+is held in reset. In stress mode the stress ring runs from vstress while the
+reference rail stays clamped, so the reference stays fresh. When meas rises
+both rings run from vdd through identical headers. The logic releases its run
+reset on the reference clock, blanks the start-up edges, clears its counter on
+the first accepted beat edge and latches n on the second.
+
+Every rise or fall of the beat opens a 3-cycle window that covers its own
+bounce, and an edge inside it only restarts that window. A rise outside it
+restarts an 8-cycle window and is accepted once 8 cycles have passed since
+the last such rise, after reset as after any count. Two true falls between
+the accepted rises raise ovf, so a beat too fast to count never latches a
+plausible N. The smallest N counted right is 13.50 to 20.75 over beat duties
+of 40 to 60 % (`tb/lipod_count_tb.sv`), below the smallest N in range (about
+23). The detector moves its outputs just after a rising reference edge, so
+the synchroniser's first stage samples on the falling edge. The count is
+built for the ring's fastest clock: every path between registers is short
+(windows as rows of flip-flops, a counter in two 4-bit halves with a carry
+registered a cycle ahead, terminal count from registered flags of each
+half), and n is loaded a cycle after the closing edge, so done rises 4
+reference cycles after it.
+
+Trim is set once at 1.8 V and 27 C. The search simulates codes 0 and 31,
+predicts the first code whose N reaches 90 from the ring gap 1/N, which the
+code moves almost linearly, and confirms that code and the one below.
+Every code is judged from the two ring periods over a 40 ns window, which
+holds less than a beat. `make window-check` sets that window against whole
+beats at the trimmed code (`doc/failures/ring_pulling_window.rst`).
+
+Firmware converts two counts with the Tcl package in `tcl/lipod`
+(`lipod::shift N1 N2`). The counter gives N from 8 to 254; 255 is the
+overflow value, and every count the counter cannot give is refused with its
+own message.
+
+## 5. Layout
+
+The core is drawn by one Magic script, `layout/lipod_core.tcl`, which `make
+layout` runs in batch with the kit's magicrc. Devices come from the kit's
+own generators, and the script places them from small tables and draws
+every wire. The GDS is build output. The core measures 148.8 x 320.4 um,
+47,680 um2.
+
+![Drawn core](doc/lipod_core_layout.png)
+
+The two rings are interleaved stage by stage in one row, in the
+common-centroid order R0 S0 S1 R1 R2 S2 S3 R3 R4 S4 S5 R5 R6 S6, followed
+by the four output buffers as Sa Ra Rb Sb. Every column has the same
+7.1 um pitch, so both rings carry 24 pitches of stage wiring. Each column
+joins its pfets and nfets inside itself and takes its lines to its own
+ring's channel, the reference channel above the pfet row and the stress
+channel below the nfet row, where every node runs on its own track between
+grounded shields. A grounded fence of substrate tap, poly, li, met1 and
+met2 stands on every column boundary, every column has its own n-well tied
+to its ring's rail, and each node's MIM sits over its own stage with the
+bottom plates in one met3 plate tied to vss. The trim bank above and the
+dummy bank below mirror each other at the two taps, reached by shielded
+routes, and the skew MIM sits at the stress tap. The two headers are one
+cell placed mirrored, each with its clamp.
+
+No capacitance is extracted between switching nets of the two rings, where
+the mirrored drawing before it held 0.55 fF between the two taps
+(`doc/coupling.rst`), and a threshold gradient of 1 mV per 100 um moves the
+trimmed N1 by 0.16 counts along the row and under 0.002 counts across it,
+against 3.0 counts across the axis of the mirrored drawing
+(`doc/gradient.rst`).
+
+`signoff/lipod_core.toml` holds the core alone: DRC in KLayout and Magic,
+LVS against the flat schematic that `make lvs` builds
+(`build/lvs/lipod_core.spice`, without estimated wire loads), the
+reference floor at code 31, the pulling row (reference period swing over
+one beat at code 0, `tcl/bench/pulling.tcl`), the summed capacitance
+between switching nets of the two rings (`tcl/bench/coupling.tcl`) and the
+layout fault. Extraction gives 14 to 36 fF of wiring on each ring node
+where the schematic estimated 2 fF, so the extracted rings run about 15 %
+slower than the schematic. Magic also counts the met4 over met3 overlap
+inside each MIM, about 2 fF on a ring node, on top of the MIM model. That
+error is the same on both rings.
 
 ## 6. Use
 
