@@ -63,9 +63,11 @@ Core        Code   Window   Whole    Difference
 =========== ====== ======== ======== ==========
 schematic   14     96.213   96.034   +0.178
 extracted   13     92.725   90.158   +2.567
+interleaved 10     99.442   99.262   +0.180
 =========== ====== ======== ======== ==========
 
 The schematic core meets the 0.2 counts at N = 96, which is where its trim
-lands, not at 90. The drawn core still pulls, so on it the trim, zero-shift
-and model figures taken on the window can be off by a few counts against
-whole beats until the ring pair is redrawn.
+lands, not at 90. The mirrored drawing pulled, and its window read 2.6
+counts high. The interleaved drawing with the resized trim bank (last row,
+``make window-check CORNER=tt WINDOW_FLAGS=`` on the extracted core,
+2026-12-24) meets the 0.2 counts at N = 99, where its trim lands at tt.

@@ -47,26 +47,26 @@ The blocks are placed in the files listed in the following table.
 
 ## 2. Results
 
-Every figure is after trim and, unless it says otherwise, comes from the
-extracted core with the detector's schematic and its estimated wire loads.
-The figures are listed in the following table with the run that made them:
-"CI run 721a762" is `signoff run` of both configurations in the clean-clone
-run of `.ci/run` on commit 721a762 on 2026-12-24, with 10 mismatch samples
-a corner on the trim row. signoff's table marks the transistor figures
-"schematic" because the detector in the same netlist is its schematic; the
-core in every one of them is the extracted layout. A second clean-clone
-run on ee649cd gave every row figure of `signoff/lipod.toml` again, equal
-line for line in its values.csv. `doc/extraction.rst`
-sets them against the schematic, and `doc/datasheet.rst` gives every row at
-each corner.
+Every figure is after trim and comes from the extracted core with the
+detector's schematic and its estimated wire loads. The core was redrawn
+interleaved, with the trim units at W 0.64 um and a 2.85 um skew MIM, after
+"CI run 721a762" (`signoff run` of both configurations in the clean-clone
+run of `.ci/run` on commit 721a762, on the mirrored drawing). Rows marked
+"run 40d5fd3" come from the clean-clone run of `.ci/run` on commit 40d5fd3
+(the interleaved core, 2026-12-24), which shared the machine with other
+simulations and was cut short before its trim, zero-shift, model,
+meas_time, power, logic and flow rows and its faults had run. The rows
+still marked 721a762 have no figure on the interleaved core yet.
+`doc/extraction.rst` sets the earlier figures against the schematic, and
+`doc/datasheet.rst` gives every row at each corner of run 721a762.
 
 | Row | Limit | Figure (worst) | Run |
 |-----|-------|----------------|-----|
-| function_typical | at most 1.5 counts | 0.28 counts at tt | extracted, CI run 721a762 |
-| function | at most 1.5 counts | 0.74 counts (ff); 0.27 (ss), 0.28 (tt) | extracted, CI run 721a762 |
-| startup | at most 50 ns | 22.7 ns (ss) | extracted, CI run 721a762 |
-| ref_slowest | at least 200 MHz | 224.3 MHz (ss, 105 C, 1.71 V, code 31) | extracted, CI run 721a762 |
-| counter_clock | at least 0 % | 2.88 % (ff, -20 C, 1.89 V, against 2.15 ns) | extracted, CI run 721a762 |
+| function_typical | at most 1.5 counts | 0.35 counts at tt | extracted, run 40d5fd3 |
+| function | at most 1.5 counts | 0.35 counts (tt); 0.19 (ss), 0.16 (ff) | extracted, run 40d5fd3 |
+| startup | at most 50 ns | 23.3 ns (ss) | extracted, run 40d5fd3 |
+| ref_slowest | at least 200 MHz | 213.3 MHz (ss, code 31) | extracted, run 40d5fd3 |
+| counter_clock | at least 0 % | 7.86 % worst of ss and ff | extracted, run 40d5fd3 |
 | counter_clock_passives | at least 0 % | 3.19 % (ss with low MIM, -20 C, 1.89 V, against 2.70 ns) | extracted, CI run 721a762 |
 | resolution | at least 4 counts | 7 counts (tt and ff, 0.1 % shift) | extracted, CI run 721a762 |
 | accuracy_1pct | at most 0.08 points | 0.037 points (ff, 1 %) | extracted, CI run 721a762 |
@@ -87,6 +87,8 @@ each corner.
 | powerdown (stretch) | at most 10 uA | 1.47 uA (ff, 105 C, 1.89 V) | extracted, CI run 721a762 |
 | repeatability (stretch) | at most 1 count | **missed**: 1.53 counts (ss), 1.36 (tt), 1.36 (ff); estimate from .noise | extracted, CI run 721a762 |
 | core alone, ref_floor | at least 200 MHz | 243.1 MHz (ss); 317.0 (tt), 388.3 (ff) | extracted, `signoff run signoff/lipod_core.toml`, CI run 721a762 |
+| core alone, pulling | at most 100 ppm | 22.5 ppm (ss); 13.7 (tt), 22.4 (ff), before the trim resizing | extracted, `signoff sim signoff/lipod_core.toml pulling` on commit d4fb847 |
+| core alone, ring_coupling | at most 0.01 fF | 0 fF | extracted, `make coupling` on commit 40d5fd3 |
 | core DRC and LVS | zero errors, match | DRC clean in KLayout and Magic, LVS matched (455 devices) | `signoff run signoff/lipod_core.toml`, CI run 721a762 |
 
 The routed count logic has 162 standard cells (fill and tap cells left
