@@ -344,3 +344,13 @@ attempts, with its best figure, an estimate from .noise by
 Meeting it at N = 110 would need about 2.3 times the ring power, beyond the
 power row. The array of stress rings sharing one reference and one counter
 is later work.
+
+On the interleaved core the following are not yet recorded: a whole
+clean-clone run of `.ci/run` (the run on 40d5fd3 was cut short, so its
+wall time and the table of each bench's CPU seconds from `make cpu` are
+still to be made), the 30-sample trim runs at ss and ff with the final
+trim search (`doc/mismatch.rst` still holds the schematic runs), the
+schematic-against-extracted table of `doc/extraction.rst`, the gradient
+run at the final trim sizes, the pulling figures at the final trim sizes,
+and the output of `make odometer` from a clean clone (section 6 shows the
+run on 721a762).
