@@ -112,3 +112,5 @@ switch -- $mode {
         lipod::bench::figure n1 [expr {1.0 / [dict get $trim gap]}]
     }
 }
+
+lipod::bench::cpu_figure

@@ -102,3 +102,5 @@ lipod::bench::figure sigma_y_white    [dict get $spread sigma_y_white]
 lipod::bench::figure sigma_y_flicker  [dict get $spread sigma_y_flicker]
 lipod::bench::figure n_sigma_counts   [dict get $spread sigma_n]
 lipod::bench::figure n_3sigma_counts  [dict get $spread n_3sigma]
+
+lipod::bench::cpu_figure

@@ -230,3 +230,5 @@ lipod::bench::figure shift_3pct_mv        [expr {$shift_max * 1e3}]
 lipod::bench::figure sweep_points         [llength $rows]
 lipod::bench::figure sweep_error_1pct_pts [dict get $sweep worst 1.0]
 lipod::bench::figure sweep_error_3pct_pts [dict get $sweep worst 3.0]
+
+lipod::bench::cpu_figure

@@ -107,3 +107,5 @@ lipod::bench::figure measured_pct  [expr {$measured * 100.0}]
 lipod::bench::figure derived_pct   [expr {$derived * 100.0}]
 lipod::bench::figure n_drop        [expr {$n1 - $n2}]
 lipod::bench::figure error_pts     [expr {abs($derived - $measured) * 100.0}]
+
+lipod::bench::cpu_figure

@@ -46,6 +46,7 @@ if {$mode eq "powerdown"} {
     lipod::bench::figure i_vdd_ua     [expr {-$i_vdd * 1e6}]
     lipod::bench::figure i_vstress_ua [expr {-$i_vstress * 1e6}]
     lipod::bench::figure i_off_ua     [expr {abs($i_vdd) * 1e6 + abs($i_vstress) * 1e6}]
+    lipod::bench::cpu_figure
     exit 0
 }
 
@@ -109,3 +110,5 @@ switch -- $mode {
         lipod::bench::figure p_measure_mw [expr {(abs($i_vdd) * $vdd + abs($i_vstress) * $vstress) * 1e3}]
     }
 }
+
+lipod::bench::cpu_figure

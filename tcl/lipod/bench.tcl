@@ -392,3 +392,43 @@ proc ::lipod::bench::figure {name value} {
     puts [format "%s = %.6g" $name $value]
     flush stdout
 }
+
+# ----------------------------------------------------------------------------
+# CPU time
+# ----------------------------------------------------------------------------
+# ngspice's rusage in this build prints elapsed time under its CPU keywords,
+# so CPU time is read from /proc/self/stat instead. It covers the bench
+# process and every child that it has waited for (ngspice sessions, batch
+# runs, Icarus), so every session must be closed first.
+
+proc ::lipod::bench::cpu_seconds {stat ticks} {
+    if {![string is integer -strict $ticks] || $ticks <= 0} {
+        error "lipod: clock ticks '$ticks' is not a positive integer" {} {LIPOD ARGS}
+    }
+    set close [string last ")" $stat]
+    if {$close < 0} {
+        error "lipod: process status has no command name" {} {LIPOD ARGS}
+    }
+    set fields [regexp -all -inline {\S+} [string range $stat [expr {$close + 1}] end]]
+    set times [lrange $fields 11 14]
+    if {[llength $times] != 4} {
+        error "lipod: process status ends before its CPU times" {} {LIPOD ARGS}
+    }
+    set total 0
+    foreach value $times {
+        if {![string is integer -strict $value] || $value < 0} {
+            error "lipod: process status holds the CPU time '$value'" {} {LIPOD ARGS}
+        }
+        incr total $value
+    }
+    return [expr {double($total) / $ticks}]
+}
+
+proc ::lipod::bench::cpu_figure {} {
+    close_session
+    set ticks [string trim [exec getconf CLK_TCK]]
+    set channel [open /proc/self/stat r]
+    set stat [read $channel]
+    close $channel
+    figure cpu_s [cpu_seconds $stat $ticks]
+}
