@@ -79,13 +79,18 @@ plot: $(LAYOUT)
 RUN   ?= build/signoff/lipod
 LABEL ?=
 
-.PHONY: datasheet
+.PHONY: datasheet cpu
 
 datasheet:
 	@test -n "$(LABEL)" || { echo "datasheet: LABEL must name the run in $(RUN)"; exit 1; }
 	@command -v gnuplot >/dev/null || DEBIAN_FRONTEND=noninteractive apt-get install -y -qq gnuplot-nox
 	tclsh tcl/datasheet.tcl $(RUN) "$(LABEL)" doc/datasheet_figures.rst
 	tclsh tcl/plots.tcl $(RUN) "$(LABEL)" doc
+
+# CPU seconds of each transistor bench in the same run, as a README table.
+
+cpu:
+	@tclsh tcl/cpu.tcl $(RUN)
 
 # ----------------------------------------------------------------------------
 # Block testbenches
@@ -121,6 +126,19 @@ CROSSINGS := ss_cold,ff_hot_low,ss_passives_low,ff_passives_high,rails_stress_lo
 
 crossings: all
 	signoff sim sweeps/crossings.toml ring function powerdown --corner $(CROSSINGS) --out build/crossings
+
+# ----------------------------------------------------------------------------
+# Short window against whole beats
+# ----------------------------------------------------------------------------
+# Outside CI: the trimmed code over the trim search's window and over whole
+# beats, on the schematic core. WINDOW_FLAGS= runs it on the drawn core.
+
+WINDOW_FLAGS ?= --schematic
+
+.PHONY: window-check
+
+window-check: netlists cosim layout
+	signoff sim sweeps/window.toml window --corner $(CORNER) $(WINDOW_FLAGS) -j 1 --out build/window-check
 
 # ----------------------------------------------------------------------------
 # Tests

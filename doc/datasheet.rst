@@ -287,11 +287,10 @@ Trim is set once per part at 1.8 V and 27 C, and the first code from zero
 whose N reaches 90 is kept. The search works on the ring gap 1/N, which the
 code moves almost linearly. It measures codes 0 and 31, predicts the first
 code that reaches 90 from the line through them, and confirms that code and
-the one below. A wrong guess walks one code at a time. Codes 0 and 31 only
-steer the prediction. Every confirmed code is judged over whole beats, as
-the count judges it, because the rings pull each other's period a little
-once a beat, and a window shorter than a beat reads a gap that depends on
-where in the beat it lies (`Short-window counts off by four near N = 90
+the one below. A wrong guess walks one code at a time. Every code is
+judged from the two ring periods over a 40 ns window, less than a beat.
+That window reads the gap of whole beats only while the rings do not pull
+each other's period (`Short-window counts off by four near N = 90
 <failures/ring_pulling_window.rst>`_).
 
 Trim can only slow the reference, so a part can miss on either side. A part

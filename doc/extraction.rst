@@ -64,7 +64,9 @@ function bench at tt and ss, the power and jitter benches at tt, the
 zero-shift bench at ss and the trim bench with 10 samples at each corner,
 each ``signoff sim --schematic`` on the leaf-cell schematics.
 The schematic trim took N from 40 ns windows, before the search was moved
-to whole beats (``doc/failures/ring_pulling_window.rst``). The shift,
+to whole beats (``doc/failures/ring_pulling_window.rst``), and the CI run
+took it over whole beats. The search has since gone back to 40 ns windows
+for every code. The shift,
 measurement-time and power-down benches, and the function bench at ff, were
 not run on the schematic at the final sizes, so those rows have no
 schematic figure here. On the extracted core resolution is 7 counts (tt,

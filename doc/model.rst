@@ -104,7 +104,7 @@ ref_period_per_v     1/V       as above, ln T0 against supply
 ref_period_per_c     1/C       as above, ln T0 against temperature
 ref_period_per_vc    1/(V C)   as above, supply-temperature term
 gap_0                1         code-0 gaps at five conditions and the trim
-                               search's other whole-beat codes
+                               search's other codes
 gap_per_v            1/V       as above
 gap_per_c            1/C       as above
 gap_per_vc           1/(V C)   as above
@@ -123,38 +123,37 @@ the extracted core and the detector in one ngspice session, writes them to
 runs are listed in the following table, with their wall time in the run of
 section 6 at tt.
 
-==================== ===================== ================= =========== ======
-Step                 Supply, temperature   Code              Window      Time
-==================== ===================== ================= =========== ======
-trim search          1.8 V, 27 C           0 and 31, then    40 ns, then 258 s
-                                           the predicted     whole beats
-                                           code and the one
-                                           below
-checked point        corner                trimmed           40 ns, then  86 s
-                                                             whole beats
-threshold shift      corner                trimmed, 8, 16    40 ns        37 s
-                                           and 24 mV
-code 0               1.8 V, 27 C and the   0                 whole beats 213 s
-                     four ends of 1.71 to
-                     1.89 V and -20 to
-                     105 C
-==================== ===================== ================= =========== ======
+=================== ===================== ================= ======
+Step                Supply, temperature   Code              Time
+=================== ===================== ================= ======
+trim search         1.8 V, 27 C           0 and 31, then    244 s
+                                          the predicted
+                                          code and the one
+                                          below
+checked point       corner                trimmed            46 s
+threshold shift     corner                trimmed, 8, 16    147 s
+                                          and 24 mV
+code 0              1.8 V, 27 C and the   0                 244 s
+                    four ends of 1.71 to
+                    1.89 V and -20 to
+                    105 C
+=================== ===================== ================= ======
 
-The two rings pull each other's period a little once a beat
-(``doc/failures/ring_pulling_window.rst``), so a gap from a 40 ns window
-can be off by several counts at N near 90. Every gap that is fitted or
-checked is therefore taken over whole beats. Only the shift law uses short
-windows, all placed alike in the run, and the sweep rows hold the model to
-its own stress period.
+Every run is judged over the trim search's window, 40 ns from 30 ns, at
+each ring's first stage node, so every fitted and checked gap is taken
+alike. The window holds less than a
+beat, which is exact only while the rings do not pull each other's period
+(``doc/failures/ring_pulling_window.rst``). The sweep rows hold the model
+to its own stress period.
 
 The points of each fit are as follows.
 
 * T0 is fitted to the reference periods of the five code-0 runs (four
   parameters, five points).
-* The gap is fitted to the five code-0 gaps and the trim search's
-  whole-beat codes at 1.8 V and 27 C other than the trimmed code (five
-  parameters, six or seven points). Where the search ran no such code, the
-  short code-31 run takes their place and the bench says so.
+* The gap is fitted to the five code-0 gaps and the trim search's codes
+  at 1.8 V and 27 C other than 0, 31 and the trimmed code (five
+  parameters, six or seven points). Where the search ran no such code, its
+  code-31 run takes their place and the bench says so.
 * The shift law is fitted to the stress periods at 0, 8, 16 and 24 mV (the
   period at zero shift and two parameters, four points).
 
@@ -190,7 +189,7 @@ The figures of the bench are defined in the following table.
 Figure                 Definition
 ====================== =========================================================
 n_transistor           N from the two ring periods of the checked run, over
-                       whole beats
+                       the 40 ns window
 n_model                first N1 latched by the count logic in the model
 n_fit                  1/g at the checked point, from the equations alone
 n_error                abs(n_model - n_transistor), row ``model_agreement``
@@ -275,8 +274,8 @@ The ss and ff corners sit at 1.71 V, -20 C and 1.89 V, 105 C, where the
 cost stays under 1.5 counts. At 1.71 V and 105 C the model's N is off by
 up to 4.5 counts, more than the 4 counts that the agreement row allows at
 the corners, so the model is not to be used there to judge a count.
-Fitting the slope at each condition would take a second whole-beat run
-per condition, about 200 s more a corner.
+Fitting the slope at each condition would take one more run at each of
+the four ends, about 200 s more a corner at the times of section 4.
 
 The shift law is fitted at the corner's own supply and temperature and
 applied unchanged at any other. The detector's aperture and delays are

@@ -24,7 +24,7 @@ namespace eval ::datasheet {
     # model bench figures
     variable model_figures {
         trim_code            {trim code found at the corner}                    code
-        n_transistor         {N of the extracted core over whole beats}         counts
+        n_transistor         {N of the extracted core over the 40 ns window}    counts
         n_model              {N latched by the logic around the model}          counts
         n_fit                {N from the fitted equations}                      counts
         n_error              {model N against transistor N}                     counts

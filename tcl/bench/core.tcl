@@ -6,8 +6,8 @@ lappend auto_path [file dirname [file dirname [file normalize [info script]]]]
 package require lipod
 
 set mode [lindex $argv 0]
-if {$mode ni {ring zero_shift trim}} {
-    error "usage: core.tcl ring|zero_shift|trim"
+if {$mode ni {ring zero_shift trim window}} {
+    error "usage: core.tcl ring|zero_shift|trim|window"
 }
 set corner [lipod::bench::corner]
 set vdd    [dict get $corner vdd]
@@ -22,7 +22,7 @@ set deck [dict get $run deck]
 set from [dict get $run from]
 set stop [dict get $run stop]
 lipod::bench::open_session $deck
-lipod::bench::command "save v(xdut.ref_out) v(xdut.str_out)"
+lipod::bench::command "save [lipod::bench::ring_vectors]"
 
 switch -- $mode {
     ring {
@@ -44,17 +44,10 @@ switch -- $mode {
         }
     }
     zero_shift {
-        # The count at the corner is taken over whole beats, after a short run
-        # that gives the beat's length.
         set trim [lipod::bench::trim $stop $from]
-        set probe [lipod::bench::ring_count $stop $from $vdd]
-        if {![dict exists $probe n]} {
+        set here [lipod::bench::stage_count $stop $from $vdd]
+        if {![dict exists $here n]} {
             error "lipod: the trimmed reference is not faster than the stress ring at this corner" {} {LIPOD RUN}
-        }
-        set long_stop [expr {$from + 1.3 * [dict get $probe n] * [dict get $probe period_ref]}]
-        set here [lipod::bench::ring_count $long_stop $from $vdd {} 1]
-        if {![dict get $here whole_beats]} {
-            error "lipod: no whole beat fits the run at this corner" {} {LIPOD RUN}
         }
         lipod::bench::close_session
         set typical [dict get $trim n]
@@ -62,6 +55,27 @@ switch -- $mode {
         lipod::bench::figure n_typical  $typical
         lipod::bench::figure n_corner   [dict get $here n]
         lipod::bench::figure n_dev_pct  [expr {abs([dict get $here n] / $typical - 1.0) * 100.0}]
+    }
+    window {
+        # The trimmed code is run once more for about two beats, and the count
+        # over its whole beats is set against the count over the window.
+        set trim [lipod::bench::trim $stop $from]
+        set short [lipod::bench::stage_count $stop $from $vdd]
+        if {![dict exists $short n]} {
+            error "lipod: the trimmed reference is not faster than the stress ring at this corner" {} {LIPOD RUN}
+        }
+        set long_stop [expr {$from + 2.3 * [dict get $short n] * [dict get $short period_ref]}]
+        set whole [lipod::bench::stage_count $long_stop $from $vdd 1]
+        if {![dict get $whole whole_beats]} {
+            error "lipod: no whole beat fits [expr {($long_stop - $from) * 1e9}] ns at this corner" {} {LIPOD RUN}
+        }
+        lipod::bench::close_session
+        set difference [expr {[dict get $short n] - [dict get $whole n]}]
+        lipod::bench::figure trim_code    [dict get $trim code]
+        lipod::bench::figure window_ns    [expr {($stop - $from) * 1e9}]
+        lipod::bench::figure n_short      [dict get $short n]
+        lipod::bench::figure n_whole      [dict get $whole n]
+        lipod::bench::figure n_difference $difference
     }
     trim {
         # One reference-ring device's delvto is printed before and after the

@@ -38,9 +38,9 @@ set from [dict get $run from]
 set stop [dict get $run stop]
 
 lipod::bench::open_session $deck
-lipod::bench::command "save v(xdut.ref_out) v(xdut.str_out) i(vvdd)"
+lipod::bench::command "save [lipod::bench::ring_vectors] i(vvdd)"
 set trim [lipod::bench::trim $stop $from]
-set here [lipod::bench::ring_count $stop $from $vdd]
+set here [lipod::bench::stage_count $stop $from $vdd]
 set i_vdd [expr {abs([lipod::bench::measure "avg i(vvdd) from=$from to=$stop" i_vdd])}]
 lipod::bench::close_session
 if {![dict exists $here n]} {

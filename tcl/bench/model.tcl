@@ -28,7 +28,7 @@ set stop [dict get $run stop]
 
 set devices [dict get [lipod::bench::ring_devices str] devices]
 lipod::bench::open_session $deck
-lipod::bench::command "save v(xdut.ref_out) v(xdut.str_out)"
+lipod::bench::command "save [lipod::bench::ring_vectors]"
 foreach line [lipod::aging_save $devices] { lipod::bench::command $line }
 
 set started [clock milliseconds]
@@ -44,25 +44,12 @@ proc age {shift} {
     foreach line [lipod::aging_lines $::devices $shift] { lipod::bench::command $line }
 }
 
-# Whole-beat run from a guess of the beat, which may be short by up to a
-# fifth; a run that holds no whole beat is made once more, longer.
-
-proc whole_beat_run {vdd beat_guess} {
-    foreach margin {1.3 1.8} {
-        set run [lipod::bench::ring_count [expr {$::from + $margin * $beat_guess}] $::from $vdd {} 1]
-        if {[dict get $run whole_beats]} {
-            return $run
-        }
-    }
-    error "lipod: no whole beat fits [expr {1.8 * $beat_guess * 1e9}] ns at $vdd V" {} {LIPOD RUN}
-}
-
 # ----------------------------------------------------------------------------
 # Trim and the checked point
 # ----------------------------------------------------------------------------
-# The trim search leaves the corner's supply, temperature and code set. A
-# short run gives the beat length and the zero-shift stress period, and a
-# run over whole beats gives the transistor count that the model is held to.
+# The trim search leaves the corner's supply, temperature and code set. One
+# run there gives the transistor count that the model is held to and the
+# zero-shift stress period.
 
 set trim [lipod::bench::trim $stop $from]
 set code [dict get $trim code]
@@ -70,11 +57,10 @@ lipod::bench::figure trim_code $code
 step_done trim
 
 age 0
-set probe [lipod::bench::ring_count $stop $from $vdd]
-if {![dict exists $probe n]} {
+set checked [lipod::bench::stage_count $stop $from $vdd]
+if {![dict exists $checked n]} {
     error "lipod: the trimmed reference is not faster than the stress ring at this corner" {} {LIPOD RUN}
 }
-set checked [whole_beat_run $vdd [expr {[dict get $probe n] * [dict get $probe period_ref]}]]
 set n_transistor [dict get $checked n]
 lipod::bench::figure n_transistor $n_transistor
 step_done "checked point"
@@ -82,13 +68,12 @@ step_done "checked point"
 # ----------------------------------------------------------------------------
 # Threshold shift at the corner
 # ----------------------------------------------------------------------------
-# Short runs at the trimmed code, all with the probe's window, so the
-# window's share of ring pulling is alike in each.
+# Runs at the trimmed code, with the checked point as the one at zero shift.
 
-set shift_points [list [dict create shift 0.0 period [dict get $probe period_stress]]]
+set shift_points [list [dict create shift 0.0 period [dict get $checked period_stress]]]
 foreach shift $shifts {
     age $shift
-    set run [lipod::bench::ring_count $stop $from $vdd]
+    set run [lipod::bench::stage_count $stop $from $vdd]
     lappend shift_points [dict create shift $shift period [dict get $run period_stress]]
 }
 age 0
@@ -98,30 +83,22 @@ step_done shift
 # Code 0 over supply and temperature
 # ----------------------------------------------------------------------------
 
-set gap_zero [dict get $trim gaps 0]
-if {$gap_zero <= 0} {
-    error "lipod: the stress ring is not slower at code 0 (gap $gap_zero)" {} {LIPOD RUN}
-}
-set beat_guess [expr {[dict get $probe period_stress] / $gap_zero}]
 set ref_points {}
 set gap_points {}
 foreach condition $conditions {
     lassign $condition point_vdd point_temp
     lipod::bench::conditions $point_vdd $point_temp
     lipod::bench::set_code 0 $point_vdd
-    set run [whole_beat_run $point_vdd $beat_guess]
-    if {[llength $ref_points] == 0} {
-        set beat_guess [expr {[dict get $run period_stress] / [dict get $run gap]}]
-    }
+    set run [lipod::bench::stage_count $stop $from $point_vdd]
     lappend ref_points [dict create vdd $point_vdd temp $point_temp period [dict get $run period_ref]]
     lappend gap_points [dict create vdd $point_vdd temp $point_temp code 0 gap [dict get $run gap]]
 }
 lipod::bench::close_session
 step_done "code 0"
 
-# The trim search's own whole-beat codes give the code slope. The trimmed
-# code is left out, so the checked point is predicted at every corner. Only
-# where no other code ran over whole beats is the short code-31 run taken.
+# The codes that the trim search ran beside the ends give the code slope.
+# The trimmed code is left out, so the checked point is predicted at every
+# corner. Code 31 serves only where the search ran no other code.
 
 set slope_codes {}
 dict for {trim_code trim_gap} [dict get $trim gaps] {
@@ -133,7 +110,7 @@ dict for {trim_code trim_gap} [dict get $trim gaps] {
 if {[llength $slope_codes] == 0} {
     lappend gap_points [dict create vdd 1.8 temp 27 code 31 gap [dict get $trim gaps 31]]
     lappend slope_codes 31
-    puts "model: no whole-beat code besides $code, so the code slope comes from the short code-31 run"
+    puts "model: the search ran no code besides 0, 31 and $code, so the code slope comes from code 31"
 }
 
 # ----------------------------------------------------------------------------

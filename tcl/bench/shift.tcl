@@ -26,7 +26,7 @@ lipod::bench::figure aged_pfets [dict get $totals pfet_count]
 lipod::bench::figure aged_w_um  [expr {[dict get $totals nfet_w_um] + [dict get $totals pfet_w_um]}]
 
 lipod::bench::open_session $deck
-lipod::bench::command "save v(xdut.ref_out) v(xdut.str_out) v(done) v(ovf) v(n0) v(n1) v(n2) v(n3) v(n4) v(n5) v(n6) v(n7)"
+lipod::bench::command "save [lipod::bench::ring_vectors] v(done) v(ovf) v(n0) v(n1) v(n2) v(n3) v(n4) v(n5) v(n6) v(n7)"
 foreach line [lipod::aging_save $devices] { lipod::bench::command $line }
 
 proc age {shift} {

@@ -27,7 +27,7 @@ set fields [lipod::bench::stress_then_measure $t_stress $t_meas $t_off]
 set deck [lipod::bench::write_deck "lipod $mode" $fields]
 
 lipod::bench::open_session $deck
-lipod::bench::command "save v(xdut.ref_out) v(xdut.str_out) v(xdut.xcore.vring_ref) v(done) v(ovf) v(n0) v(n1) v(n2) v(n3) v(n4) v(n5) v(n6) v(n7) i(vvdd) i(vvstress)"
+lipod::bench::command "save [lipod::bench::ring_vectors] v(xdut.xcore.vring_ref) v(done) v(ovf) v(n0) v(n1) v(n2) v(n3) v(n4) v(n5) v(n6) v(n7) i(vvdd) i(vvstress)"
 
 namespace import lipod::bench::measure
 

@@ -8,6 +8,10 @@ namespace eval ::lipod::bench {
     variable channel {}
     variable corner {}
     variable step 30p
+
+    # ring nodes by reference and stress ring
+    variable outputs {xdut.ref_out xdut.str_out}
+    variable stages  {xdut.xcore.xring_ref_ring1 xdut.xcore.xring_str_ring1}
 }
 
 # ----------------------------------------------------------------------------
@@ -232,11 +236,32 @@ proc ::lipod::bench::set_code {code vdd} {
 # Ring count from periods
 # ----------------------------------------------------------------------------
 # Runs one transient to stop and takes both ring periods between from and
-# stop, at half the supply, from the rings' first buffer outputs. With
-# whole_beats the periods are taken over whole beats only, where one fits,
-# as the count logic takes them.
+# stop, at half the supply. With whole_beats the periods are taken over
+# whole beats only, where one fits, as the count logic takes them.
+
+# ring_count reads the rings' first buffer outputs, which the whole-circuit
+# benches time. Every window shorter than a beat is read at the first stage
+# nodes by stage_count instead, because the detector's load on the outputs
+# moves their edges as it toggles (doc/failures/ring_window_output_load.rst).
 
 proc ::lipod::bench::ring_count {stop from vdd {step {}} {whole_beats 0} {until_done 0}} {
+    variable outputs
+    _ring_periods $outputs $stop $from $vdd $step $whole_beats $until_done
+}
+
+proc ::lipod::bench::stage_count {stop from vdd {whole_beats 0}} {
+    variable stages
+    _ring_periods $stages $stop $from $vdd {} $whole_beats 0
+}
+
+# Every node that either count reads, for a bench's save command.
+proc ::lipod::bench::ring_vectors {} {
+    variable outputs
+    variable stages
+    join [lmap node [concat $outputs $stages] {string cat v( $node )}]
+}
+
+proc ::lipod::bench::_ring_periods {nodes stop from vdd step whole_beats until_done} {
     variable corner
     if {$step eq {}} {
         set step $::lipod::bench::step
@@ -246,8 +271,9 @@ proc ::lipod::bench::ring_count {stop from vdd {step {}} {whole_beats 0} {until_
     } else {
         command "tran $step $stop"
     }
+    lassign $nodes node_ref node_str
     set file [file join [dict get $corner dir] rings.txt]
-    command "wrdata $file v(xdut.ref_out) v(xdut.str_out)"
+    command "wrdata $file v($node_ref) v($node_str)"
     lassign [::lipod::read_wave $file 1] times reference
     lassign [::lipod::read_wave $file 3] times stress
     set level [expr {$vdd / 2.0}]
@@ -313,17 +339,11 @@ proc ::lipod::bench::_before {edges until} {
 # Trim
 # ----------------------------------------------------------------------------
 # The search runs at 1.8 V and 27 C on this corner's process and sample, and
-# the corner's own supply and temperature are set back afterwards.
-
-# Codes 0 and 31 only steer the prediction and run to stop. Every other code
-# is judged over a whole beat, as the count would judge it, so its run lasts
-# one beat at the count that the line through the two ends predicts for it,
-# with margin, at the code-31 period, and at most 120 periods. A count beyond
-# that takes the whole run, which still tells it from 90.
+# the corner's own supply and temperature are set back afterwards. Every
+# code is judged on the window from from to stop.
 
 proc ::lipod::bench::trim {stop from {must_reach 1}} {
     variable corner
-    variable trim_ends [dict create]
     conditions 1.8 27
     set found [::lipod::trim_search [list ::lipod::bench::trim_run $stop $from]]
     if {$must_reach && ![dict get $found reached]} {
@@ -335,27 +355,8 @@ proc ::lipod::bench::trim {stop from {must_reach 1}} {
 }
 
 proc ::lipod::bench::trim_run {stop from code} {
-    variable trim_ends
     set_code $code 1.8
-    if {$code in {0 31}} {
-        set run [ring_count $stop $from 1.8]
-        dict set trim_ends $code [dict create gap [dict get $run gap] period [dict get $run period_ref]]
-        return [dict get $run gap]
-    }
-    foreach end {0 31} {
-        if {![dict exists $trim_ends $end]} {
-            error "lipod: trim code $code run before code $end" {} {LIPOD TRIM}
-        }
-    }
-    set gap_first [dict get $trim_ends 0 gap]
-    set gap_last  [dict get $trim_ends 31 gap]
-    set gap [expr {$gap_first - ($gap_first - $gap_last) * $code / 31.0}]
-    set periods 120.0
-    if {$gap > 0} {
-        set periods [expr {min($periods, 1.08 / $gap + 4.0)}]
-    }
-    set until [expr {$from + $periods * [dict get $trim_ends 31 period]}]
-    dict get [ring_count $until $from 1.8 {} 1] gap
+    dict get [stage_count $stop $from 1.8] gap
 }
 
 # ----------------------------------------------------------------------------

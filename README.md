@@ -88,10 +88,10 @@ reference cycles after it.
 
 Trim is set once at 1.8 V and 27 C. The search simulates codes 0 and 31,
 predicts the first code whose N reaches 90 from the ring gap 1/N, which the
-code moves almost linearly, and confirms that code and the one below. The
-rings pull each other's period a little once a beat, so every confirmed code
-is judged over whole beats, as the count judges it
-(`doc/failures/ring_pulling_window.rst`).
+code moves almost linearly, and confirms that code and the one below.
+Every code is judged from the two ring periods over a 40 ns window, which
+holds less than a beat. `make window-check` sets that window against whole
+beats at the trimmed code (`doc/failures/ring_pulling_window.rst`).
 
 Firmware converts two counts with the Tcl package in `tcl/lipod`
 (`lipod::shift N1 N2`). The counter gives N from 8 to 254; 255 is the
@@ -240,7 +240,34 @@ minutes aimed at. The rows of `signoff/lipod.toml` took 2372 s and its
 three faults 1345 s, most of it the model bench replayed at three corners
 for the fault `trim_bits_reversed`. The trim searches that every
 transistor bench makes (about 65 in one run, 30 of them on the trim row)
-take most of the rest.
+took most of the rest.
+
+Every transistor bench prints its own CPU time as the figure `cpu_s`: the
+CPU seconds of the bench process and of every child it waited for, read
+from `/proc` because ngspice's `rusage` on these machines prints elapsed
+time under its CPU keywords. `make cpu RUN=build/signoff/lipod` sums them
+per bench and corner from a run's folder. The benches that now take their
+counts on the trim search's 40 ns window were run at tt on the extracted
+core on 2026-12-24 with `signoff sim signoff/lipod.toml trim zero_shift
+model jitter --corner tt -j 2`, once on commit fdd0ee2 (whole beats) and
+once after the change, while other design runs loaded the machine (load
+average 7 to 9 for the first run and 13 to 14 for the second). Their CPU
+seconds are listed in the following table. In the first run the model
+bench did not finish within signoff's 30 minutes, so its figure is from a
+second run of that bench alone with a longer time-out.
+
+| Bench | Runs at tt | Whole beats (s) | 40 ns window (s) |
+|-------|------------|-----------------|------------------|
+| trim | 10 | 5503 | 1897 |
+| zero_shift | 4 | 3665 | 755 |
+| model | 1 | 1694 | 664 |
+| jitter | 1 | 824 | 276 |
+| Total | 16 | 11686 | 3593 |
+
+The fault `trim_bits_reversed` now aims at the row
+`model_agreement_typical`, the model bench at tt alone, so it is one run
+where it was three. No clean-clone CI run has been made since these
+changes, so the CI wall time after them is not measured.
 
 ## 7. Verification
 
@@ -270,14 +297,14 @@ where trtol 1 at 20 ps gave 46.51). A whole-circuit run stops 2 ns after
 done rises.
 
 The real-number model (`model/`, `doc/model.rst`) is fitted at each corner
-by the `model` bench from transients of the extracted core: the trim
-search at 1.8 V and 27 C, code 0 over whole beats at the four ends of the
-supply and temperature range and at 1.8 V and 27 C, and three threshold
-shifts (8, 16 and 24 mV), with the gap 1 - f_stress/f_ref fitted as a
-quantity of its own. The trimmed code at the corner is run over whole
-beats as the check point and is never fitted. The bench then
+by the `model` bench from transients of the extracted core, each judged
+over the trim search's 40 ns window: the trim search at 1.8 V and 27 C,
+code 0 at the four ends of the supply and temperature range and at 1.8 V
+and 27 C, and three threshold shifts (8, 16 and 24 mV), with the gap
+1 - f_stress/f_ref fitted as a quantity of its own. The trimmed code at
+the corner is the check point and is never fitted. The bench then
 runs the model with the count logic in Icarus: the zero-shift N at the
-corner against the transistors' N over whole beats, and the full shift
+corner against the transistors' N at the check point, and the full shift
 sweep to 3 % with N1 and N2 counted by the RTL and converted as firmware
 does. The logic bench (`tb/lipod_logic_tb.sv`, `make logic-bench`) drives
 the count logic through the model's rings and detector: known answers
@@ -328,3 +355,15 @@ attempts, with its best figure, an estimate from .noise by
 Meeting it at N = 110 would need about 2.3 times the ring power, beyond the
 power row. The array of stress rings sharing one reference and one counter
 is later work.
+
+The drawn core's rings still pull each other's period once a beat, so on
+the extracted core the 40 ns window reads N 2.57 counts above whole beats
+at tt (`make window-check WINDOW_FLAGS=`, 92.725 against 90.158), where
+the schematic core is within 0.18 counts
+(`doc/failures/ring_pulling_window.rst`). The figures taken on the window
+moved accordingly in the runs of the table in section 6, from whole beats
+to the window: trim N1 at tt 90.35 to 95.54 became 90.23 to 95.99,
+zero_shift at tt 4.38 % became 5.04 %, and the model bench's transistor N
+at tt 90.18 became 92.72, with n_error 0.18 becoming 0.72 counts. Every
+row still holds in those runs. The results table of section 5 is from the
+whole-beat benches.
