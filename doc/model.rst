@@ -217,31 +217,38 @@ lipod_model_sweep.log        the model run's output
 ----------
 
 The figures at each corner are listed in the following table. They come
-from one run of ``signoff sim signoff/lipod.toml model --corner CORNER -j 1``
-at each corner on 2026-12-24, extracted core with the detector's schematic,
-with the CPU time of the whole bench.
+from ``signoff sim signoff/lipod.toml model --corner CORNER -j 1`` at ss
+and ff, and from the tt run of the README's cost table (``-j 2`` with the
+trim, zero-shift and jitter benches), all on 2026-12-24, extracted core
+with the detector's schematic, 40 ns windows, with the CPU time of the
+whole bench on a heavily loaded machine.
 
 ======================== ========== ========== ========== ===============
 Figure                   tt         ss         ff         Limit
 ======================== ========== ========== ========== ===============
 trim code                13         17         10
-n_transistor             90.18      88.24      95.73
-n_model                  90         89         97
-n_fit                    90.13      88.13      96.89
-n_error                  0.18       0.76       1.27       at most 4
-fit_residual_ppm         1198       1491       925
-gap_residual_ppm         33.4       36.9       38.7
-shift_residual_ppm       130        39         122
-f_ref_error_ppm          1241       472        50
-shift_3pct_mv            17.68      14.71      21.91
-sweep_error_1pct_pts     0.022      0.035      0.020      at most 0.08
-sweep_error_3pct_pts     0.100      0.078      0.145      at most 0.3
-CPU time                 600 s      571 s      517 s
+n_transistor             92.72      90.69      99.15
+n_model                  92         90         100
+n_fit                    92.76      90.56      100.13
+n_error                  0.72       0.69       0.85       at most 4
+fit_residual_ppm         1213       1499       914
+gap_residual_ppm         13.1       5.8        64.1
+shift_residual_ppm       67.9       13.5       54.3
+f_ref_error_ppm          1569       94         266
+shift_3pct_mv            17.79      14.72      22.08
+sweep_error_1pct_pts     0.026      0.023      0.022      at most 0.08
+sweep_error_3pct_pts     0.114      0.090      0.073      at most 0.3
+CPU time                 664 s      620 s      672 s
 ======================== ========== ========== ========== ===============
 
-A second run at tt and ff the same day gave the same figures to the last
-digit, in 480 s and 395 s of CPU time on a less loaded machine, so the CPU
-time depends on the load more than on the bench.
+The bench over whole beats, run at each corner earlier the same day, gave
+n_transistor 90.18 (tt), 88.24 (ss) and 95.73 (ff), with n_error 0.18,
+0.76 and 1.27. The window reads 2.5 to 3.4 counts higher on the drawn
+core because its rings still pull
+(``doc/failures/ring_pulling_window.rst``), and the model, fitted on the
+same window, follows it. The first ss run ended when ngspice exited during
+a trim transient with no message; a second run of the same bench gave the
+figures above.
 
 The T0 residual is the curvature of the period at the centre point, which
 the supply-temperature term cannot follow, and it does not reach N.
@@ -289,14 +296,17 @@ core in reversed order in ``spice/lipod_top.spice``, so every code selects
 its bit-reversed units. Codes 0 and 31 are unchanged and the trim search
 still steers from them, but the code it keeps no longer lies on the line
 through the codes that the model's slope is fitted to. The fault's entry
-in ``signoff/lipod.toml`` expects the row ``model_agreement`` to fail.
+in ``signoff/lipod.toml`` expects the row ``model_agreement_typical`` to
+fail, which holds the model bench to the same 4 counts at tt alone, so the
+fault costs one run.
 
 The model bench was run once at tt on a copy of the project with the patch
-applied (2026-12-24, 633 s of CPU time). The search kept code 13, which
-now selects 22 units, and its neighbours 12 and 14 select 6 and 14. The
-transistors gave N = 244.06 and the model 76 (n_fit 75.45), an n_error of
-168 counts against the limit of 4, and the gap residual rose from 33 to
-2691 ppm. By the same arithmetic the search would keep codes 17 at ss and
+applied (2026-12-24, ``signoff sim signoff/lipod.toml model --corner tt``,
+617 s of CPU time, 40 ns windows). The search kept code 13, which now
+selects 22 units, and its neighbours 12 and 14 select 6 and 14. The
+transistors gave N = 261.60 and the model 77 (n_fit 76.99), an n_error of
+184.6 counts against the limit of 4, and the gap residual rose from 13 to
+2766 ppm. By the same arithmetic the search would keep codes 17 at ss and
 9 at ff, whose fitted neighbours 16 and 8 select 1 and 2 units, so the
 slope is wrong there as well. Those two corners were not run with the
 fault.

@@ -266,8 +266,13 @@ second run of that bench alone with a longer time-out.
 
 The fault `trim_bits_reversed` now aims at the row
 `model_agreement_typical`, the model bench at tt alone, so it is one run
-where it was three. No clean-clone CI run has been made since these
-changes, so the CI wall time after them is not measured.
+where it was three. In `signoff run signoff/lipod.toml --only faults -j 1`
+on 2026-12-24 it failed that row with n_error 184.6 counts in one run of
+719 s, and `ring_mim_doubled` failed `ref_slowest` (141.0 MHz at ss,
+105 C); the run was stopped during the clean pass of the whole
+specification that follows the faults, so it gave no verdict. No
+clean-clone CI run has been made since these changes, so the CI wall time
+after them is not measured.
 
 ## 7. Verification
 
