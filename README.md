@@ -256,7 +256,39 @@ minutes aimed at. The rows of `signoff/lipod.toml` took 2372 s and its
 three faults 1345 s, most of it the model bench replayed at three corners
 for the fault `trim_bits_reversed`. The trim searches that every
 transistor bench makes (about 65 in one run, 30 of them on the trim row)
-take most of the rest.
+took most of the rest.
+
+Every transistor bench prints its own CPU time as the figure `cpu_s`: the
+CPU seconds of the bench process and of every child it waited for, read
+from `/proc` because ngspice's `rusage` on these machines prints elapsed
+time under its CPU keywords. `make cpu RUN=build/signoff/lipod` sums them
+per bench and corner from a run's folder. The benches that now take their
+counts on the trim search's 40 ns window were run at tt on the extracted
+core on 2026-12-24 with `signoff sim signoff/lipod.toml trim zero_shift
+model jitter --corner tt -j 2`, once on commit fdd0ee2 (whole beats) and
+once after the change, while other design runs loaded the machine (load
+average 7 to 9 for the first run and 13 to 14 for the second). Their CPU
+seconds are listed in the following table. In the first run the model
+bench did not finish within signoff's 30 minutes, so its figure is from a
+second run of that bench alone with a longer time-out.
+
+| Bench | Runs at tt | Whole beats (s) | 40 ns window (s) |
+|-------|------------|-----------------|------------------|
+| trim | 10 | 5503 | 1897 |
+| zero_shift | 4 | 3665 | 755 |
+| model | 1 | 1694 | 664 |
+| jitter | 1 | 824 | 276 |
+| Total | 16 | 11686 | 3593 |
+
+The fault `trim_bits_reversed` now aims at the row
+`model_agreement_typical`, the model bench at tt alone, so it is one run
+where it was three. In `signoff run signoff/lipod.toml --only faults -j 1`
+on 2026-12-24 it failed that row with n_error 184.6 counts in one run of
+719 s, and `ring_mim_doubled` failed `ref_slowest` (141.0 MHz at ss,
+105 C); the run was stopped during the clean pass of the whole
+specification that follows the faults, so it gave no verdict. No
+clean-clone CI run has been made since these changes, so the CI wall time
+after them is not measured.
 
 ## 7. Verification
 
