@@ -34,8 +34,8 @@ steer the prediction, keep the short window.
 
 Fix, final: the ring pair is redrawn interleaved with grounded shields
 between every pair of switching nets of the two rings, and none is left in
-the extraction (``doc/coupling.rst``). The swing is now 14 ppm at tt and
-23 ppm at ss and ff (row ``pulling`` of ``signoff/lipod_core.toml``).
+the extraction (``doc/coupling.rst``). The swing is now 20 ppm at tt,
+17 ppm at ss and 22 ppm at ff at the final trim sizes (row ``pulling`` of ``signoff/lipod_core.toml``, clean clone of d4ee3a5).
 
 Short windows again
 -------------------

@@ -87,7 +87,7 @@ still marked 721a762 have no figure on the interleaved core yet.
 | powerdown (stretch) | at most 10 uA | 1.47 uA (ff, 105 C, 1.89 V) | extracted, CI run 721a762 |
 | repeatability (stretch) | at most 1 count | **missed**: 1.53 counts (ss), 1.36 (tt), 1.36 (ff); estimate from .noise | extracted, CI run 721a762 |
 | core alone, ref_floor | at least 200 MHz | 243.1 MHz (ss); 317.0 (tt), 388.3 (ff) | extracted, `signoff run signoff/lipod_core.toml`, CI run 721a762 |
-| core alone, pulling | at most 100 ppm | 22.5 ppm (ss); 13.7 (tt), 22.4 (ff), before the trim resizing | extracted, `signoff sim signoff/lipod_core.toml pulling` on commit d4fb847 |
+| core alone, pulling | at most 100 ppm | 21.9 ppm (ff); 19.5 (tt), 16.8 (ss) | extracted, `signoff run signoff/lipod_core.toml` in a clean clone of d4ee3a5, SIGNOFF PASS |
 | core alone, ring_coupling | at most 0.01 fF | 0 fF | extracted, `make coupling` on commit 40d5fd3 |
 | core DRC and LVS | zero errors, match | DRC clean in KLayout and Magic, LVS matched (455 devices) | `signoff run signoff/lipod_core.toml`, CI run 721a762 |
 
@@ -227,21 +227,24 @@ Two commands do all the set-up and the work:
 `make odometer` prints each step as it is reached, on the extracted core:
 
     $ make odometer
-      trim code                                          13
-      N1                                                 90
-      aging step on the stress ring (mV of threshold)    5.72053
-      N2                                                 49
-      stress frequency shift from the ring periods (%)   -0.945278
-      df/f from N1 and N2 (%)                            -0.940151
+      trim code                                          10
+      N1                                                 99
+      aging step on the stress ring (mV of threshold)    5.95948
+      N2                                                 50
+      stress frequency shift from the ring periods (%)   -0.986574
+      df/f from N1 and N2 (%)                            -1
 
-    shift tt shift_pct=1.0: aged_nfets=12, aged_pfets=12, aged_w_um=75.32, trim_code=13, n1=90, ...
-    row resolution, met on the schematic: 41 counts (at least 4) at tt shift_pct=1.0
+    shift tt shift_pct=1.0: aged_nfets=12, aged_pfets=12, aged_w_um=75.32, trim_code=10, n1=99, ...
+    row resolution, met on the schematic: 49 counts (at least 4) at tt shift_pct=1.0
     ...
 
-This output is that of the shift bench in CI run 721a762. Each step line appears as the
-step ends, the first after a few minutes. signoff's summary line says
-"on the schematic" because the beat detector is simulated from its
-schematic; the core is the extracted one.
+This output is that of `make odometer` in a clean clone of commit d4ee3a5
+with an empty HOME, on the interleaved core, which took 2069 s of wall
+time (1168 CPU seconds in the shift bench) on a machine shared with other
+simulations. Each step line appears as the step ends, the first after a
+few minutes. signoff's summary line says "on the schematic" because the
+beat detector is simulated from its schematic. The core is the extracted
+one.
 
 `make test` is what `.ci/run` calls. It builds the leaf netlists with
 xschem, the d_cosim library with Verilator, the core's GDS with Magic and
@@ -382,7 +385,5 @@ clean-clone run of `.ci/run` (the run on 40d5fd3 was cut short, so its
 wall time and the table of each bench's CPU seconds from `make cpu` are
 still to be made), the 30-sample trim runs at ss and ff with the final
 trim search (`doc/mismatch.rst` still holds the schematic runs), the
-schematic-against-extracted table of `doc/extraction.rst`, the gradient
-run at the final trim sizes, the pulling figures at the final trim sizes,
-and the output of `make odometer` from a clean clone (section 6 shows the
-run on 721a762).
+schematic-against-extracted table of `doc/extraction.rst`, and the
+gradient run at the final trim sizes.
