@@ -49,7 +49,7 @@ Xref_trim  tap_ref  t0  t1  t2  t3  t4  vring_ref  0  lipod_trim
 * ----------------------------------------------------------------------------
 Xstress       vring_stress  en  tap_stress  stress_a  stress_b  0  lipod_ring
 Xstress_trim  tap_stress  0  0  0  0  0  vring_stress  0  lipod_trim
-Xskew         tap_stress  0  sky130_fd_pr__cap_mim_m3_1 W=2.55 L=2.55 MF=1
+Xskew         tap_stress  0  sky130_fd_pr__cap_mim_m3_1 W=2.85 L=2.85 MF=1
 
 * ----------------------------------------------------------------------------
 * Output loads

@@ -55,13 +55,13 @@ Block        Contents
 lipod_ring   NAND2 enable stage and six inverters (nfet W 2.2 L 0.40 um,
              pfet W 5.6 L 0.15 um), one 57 fF MIM on each node, two equal
              output buffers and the node ``tap`` for added load
-lipod_trim   31 switched nfet_01v8 units (W 0.42 L 0.30 um) in binary
+lipod_trim   31 switched nfet_01v8 units (W 0.64 L 0.30 um) in binary
              groups of 1 to 16 on ``tap``, driven from the trim bits
 lipod_header PMOS headers from vdd and from vstress onto the ring rail,
              break-before-make, off gates and n-wells on the higher rail,
              nfet clamp that grounds the rail of a stopped ring
 lipod_core   both rings and headers, the trim bank on the reference, a
-             2.55 x 2.55 um skew MIM and a dummy bank at code 0 on the
+             2.85 x 2.85 um skew MIM and a dummy bank at code 0 on the
              stress ring, drawn as one cell
 lipod_beat   TSPC sampler clocked by the stress ring, three more TSPC
              stages, beat level from the third, edge pulse from the second
@@ -277,11 +277,11 @@ unit's channel sits on ``tap`` and its gate is driven from the trim bit
 through two inverters on the ring's own rail, so the switched charge
 follows the ring's supply. Code 0 is the fastest reference, and each code
 slows it by about 0.1 % of its period. The stress ring carries the same bank
-held at code 0, so both rings see the same off-state load. The schematic
-trim-step runs of 2026-12-24 gave a full range of 2.67 % (ss) to 3.22 %
-(ff) of the reference period at 1.8 V and 27 C, with a mean step of
-0.086 % (ss) to 0.104 % (ff) (`Trim step over corners <trim_step.rst>`_,
-section 2).
+held at code 0, so both rings see the same off-state load. On the
+extracted core without mismatch, the trim-step runs of 2026-12-24 gave a
+full range of 3.18 % (ss) to 3.65 % (ff) of the reference period at 1.8 V
+and 27 C, with a mean step of 0.103 % (ss) to 0.118 % (ff) (`Trim step
+over corners <trim_step.rst>`_, section 2).
 
 Trim is set once per part at 1.8 V and 27 C, and the first code from zero
 whose N reaches 90 is kept. The search works on the ring gap 1/N, which the

@@ -32,7 +32,7 @@ ring inverter nfet (MN1 to MN6)  W 1.4 L 0.15  W 2.2 L 0.40  15.0 mV   4.71 mV
 ring inverter pfet (MP1 to MP6)  W 2.8 L 0.15  W 5.6 L 0.15  9.04 mV   6.39 mV
 NAND nfet (MN0A, MN0B)           W 2.8 L 0.15  W 4.4 L 0.40  8.76 mV   3.07 mV
 NAND pfet (MP0A, MP0B)           W 2.8 L 0.15  W 5.6 L 0.15  9.04 mV   6.39 mV
-trim unit (MU*)                  W 0.42 L 0.24 W 0.42 L 0.30 32.0 mV   25.5 mV
+trim unit (MU*)                  W 0.42 L 0.24 W 0.64 L 0.30 32.0 mV   16.1 mV
 header pfet (XMPHM)              W 120 L 0.18  unchanged     1.26 mV   1.26 mV
 ring MIM (CM0 to CM6)            4.55 x 4.55   5.2 x 5.2     0.100 %   0.088 %
 ================================ ============= ============= ========= =========
@@ -110,8 +110,8 @@ MP1 to MP6           W 5.6 L 0.15      area for matching at the shortest pfet ch
 MN0A, MN0B           W 4.4 L 0.40      two in series match one inverter nfet
 MP0A, MP0B           W 5.6 L 0.15      same pull-up as the inverters
 CM0 to CM6           5.2 x 5.2         57 fF, about two thirds of the node, sets the delay
-trim units           W 0.42 L 0.30     longest allowed unit, keeps the step near 0.09 %
-skew MIM (xskew)     2.55 x 2.55       centres the code-0 gap in the trim window
+trim units           W 0.64 L 0.30     longest allowed unit, 3.1 % of range at ss when drawn
+skew MIM (xskew)     2.85 x 2.85       code-0 gap near 2.5 % when drawn
 output buffers       unchanged         below 0.02 % of the gap
 ==================== ================= =====================================================
 
@@ -120,6 +120,12 @@ the larger devices add their own gate and junction capacitance (about
 27 fF a node). Four fifths would need about 108 fF of MIM a node, and
 scaling the measured power to that node at the same frequency gives about
 2.4 mW, above the 2 mW row.
+
+The trim units were later widened from W 0.42 um and the skew MIM grown
+from 2.55 um for the drawn core, whose wiring dilutes both
+(``doc/trim_step.rst``). The runs of sections 2, 4 and 5 were made with
+the earlier sizes on the schematic and were not repeated. The trim window
+of the extracted core is given in ``doc/trim_step.rst``, section 3.
 
 4. Trim window
 --------------

@@ -1423,7 +1423,7 @@ proc draw_header {} {
 
 proc draw_trim {} {
     # Sizes
-    set unit_w    0.42
+    set unit_w    0.64
     set unit_l    0.30
     set drivers_n {
         {MNI0     nfet   0.42  0.15  1  t0_b           t0             vss            vss}
@@ -1537,7 +1537,7 @@ array set core {
     signal_width     0.4
     strap_pitch      2.8
     strap_margin     1.5
-    skew_mim         2.55
+    skew_mim         2.85
 }
 
 # Band tracks from the row outwards

@@ -98,4 +98,43 @@ test miss-9 {a garbled result fails} -body {
     lipod::trim_miss {code 3}
 } -returnCodes error -match glob -result {*has no gaps*}
 
+test range-1 {range and step from the two end gaps} -body {
+    set result [lipod::trim_range {0 0.025 31 -0.006}]
+    format "%.4f %.5f" [dict get $result range_pct] [dict get $result step_pct]
+} -result {3.1795 0.10256}
+
+test range-2 {a trim that speeds the reference gives a negative range} -body {
+    set result [lipod::trim_range {0 -0.006 31 0.025}]
+    format "%.4f" [dict get $result range_pct]
+} -result {-3.0815}
+
+test range-3 {the gaps of a search serve, with its confirmed codes among them} -body {
+    set found [lipod::trim_search {gap 0.025 0.0012 0.0}]
+    format "%.4f" [dict get [lipod::trim_range [dict get $found gaps]] range_pct]
+} -result {3.8154}
+
+test range-4 {a search without its code-31 run fails} -body {
+    lipod::trim_range {0 0.025 12 0.011}
+} -returnCodes error -match glob -result {*no gap at code 31*}
+
+test range-5 {a garbled gap fails} -body {
+    lipod::trim_range {0 0.025 31 nan}
+} -returnCodes error -match glob -result {*not a ring gap*}
+
+test range-6 {a gap of one or more fails} -body {
+    lipod::trim_range {0 1.0 31 -0.006}
+} -returnCodes error -match glob -result {*not a ring gap*}
+
+test range-7 {an infinite gap fails} -body {
+    lipod::trim_range {0 0.025 31 -inf}
+} -returnCodes error -match glob -result {*not a ring gap*}
+
+test range-8 {a garbled list fails} -body {
+    lipod::trim_range {0 0.025 31}
+} -returnCodes error -match glob -result {*not a list of codes*}
+
+test range-9 {ends in the wrong order fail} -body {
+    lipod::trim_range {0 0.025 31 -0.006} 31 0
+} -returnCodes error -match glob -result {*do not make a range*}
+
 cleanupTests

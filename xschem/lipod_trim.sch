@@ -97,7 +97,7 @@ C {lab_pin.sym} 30 -1030 0 1 {name=l17 sig_type=std_logic lab=gate0}
 C {lab_pin.sym} 30 -970 0 1 {name=l18 sig_type=std_logic lab=vss}
 T {estimated wire load} 0 -960 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 -1000 0 0 {name=MU0_0
-W=0.42
+W=0.64
 L=0.30
 nf=1
 mult=1
@@ -114,7 +114,7 @@ C {lab_pin.sym} 220 -1030 0 1 {name=l19 sig_type=std_logic lab=tap}
 C {lab_pin.sym} 180 -1000 0 0 {name=l20 sig_type=std_logic lab=gate0}
 C {lab_pin.sym} 220 -970 0 1 {name=l21 sig_type=std_logic lab=tap}
 C {lab_pin.sym} 220 -1000 0 1 {name=l22 sig_type=std_logic lab=vss}
-T {L 0.30: about 0.6 fF switched, 0.09 % step} 290 -1010 0 0 0.15 0.15 {}
+T {W 0.64 L 0.30: a 0.11 % step at tt keeps 3.1 % of range at ss} 290 -1010 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} -300 -820 0 0 {name=MPI1
 W=0.84
 L=0.15
@@ -196,7 +196,7 @@ C {lab_pin.sym} 30 -770 0 1 {name=l39 sig_type=std_logic lab=gate1}
 C {lab_pin.sym} 30 -710 0 1 {name=l40 sig_type=std_logic lab=vss}
 T {estimated wire load} 0 -700 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 -740 0 0 {name=MU1_0
-W=0.42
+W=0.64
 L=0.30
 nf=1
 mult=1
@@ -214,7 +214,7 @@ C {lab_pin.sym} 180 -740 0 0 {name=l42 sig_type=std_logic lab=gate1}
 C {lab_pin.sym} 220 -710 0 1 {name=l43 sig_type=std_logic lab=tap}
 C {lab_pin.sym} 220 -740 0 1 {name=l44 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 340 -740 0 0 {name=MU1_1
-W=0.42
+W=0.64
 L=0.30
 nf=1
 mult=1
@@ -312,7 +312,7 @@ C {lab_pin.sym} 30 -510 0 1 {name=l65 sig_type=std_logic lab=gate2}
 C {lab_pin.sym} 30 -450 0 1 {name=l66 sig_type=std_logic lab=vss}
 T {estimated wire load} 0 -440 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 -480 0 0 {name=MU2_0
-W=0.42
+W=0.64
 L=0.30
 nf=1
 mult=1
@@ -330,7 +330,7 @@ C {lab_pin.sym} 180 -480 0 0 {name=l68 sig_type=std_logic lab=gate2}
 C {lab_pin.sym} 220 -450 0 1 {name=l69 sig_type=std_logic lab=tap}
 C {lab_pin.sym} 220 -480 0 1 {name=l70 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 340 -480 0 0 {name=MU2_1
-W=0.42
+W=0.64
 L=0.30
 nf=1
 mult=1
@@ -348,7 +348,7 @@ C {lab_pin.sym} 320 -480 0 0 {name=l72 sig_type=std_logic lab=gate2}
 C {lab_pin.sym} 360 -450 0 1 {name=l73 sig_type=std_logic lab=tap}
 C {lab_pin.sym} 360 -480 0 1 {name=l74 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 480 -480 0 0 {name=MU2_2
-W=0.42
+W=0.64
 L=0.30
 nf=1
 mult=1
@@ -366,7 +366,7 @@ C {lab_pin.sym} 460 -480 0 0 {name=l76 sig_type=std_logic lab=gate2}
 C {lab_pin.sym} 500 -450 0 1 {name=l77 sig_type=std_logic lab=tap}
 C {lab_pin.sym} 500 -480 0 1 {name=l78 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 620 -480 0 0 {name=MU2_3
-W=0.42
+W=0.64
 L=0.30
 nf=1
 mult=1
@@ -464,7 +464,7 @@ C {lab_pin.sym} 30 -250 0 1 {name=l99 sig_type=std_logic lab=gate3}
 C {lab_pin.sym} 30 -190 0 1 {name=l100 sig_type=std_logic lab=vss}
 T {estimated wire load} 0 -180 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 -220 0 0 {name=MU3_0
-W=0.42
+W=0.64
 L=0.30
 nf=1
 mult=1
@@ -482,7 +482,7 @@ C {lab_pin.sym} 180 -220 0 0 {name=l102 sig_type=std_logic lab=gate3}
 C {lab_pin.sym} 220 -190 0 1 {name=l103 sig_type=std_logic lab=tap}
 C {lab_pin.sym} 220 -220 0 1 {name=l104 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 340 -220 0 0 {name=MU3_1
-W=0.42
+W=0.64
 L=0.30
 nf=1
 mult=1
@@ -500,7 +500,7 @@ C {lab_pin.sym} 320 -220 0 0 {name=l106 sig_type=std_logic lab=gate3}
 C {lab_pin.sym} 360 -190 0 1 {name=l107 sig_type=std_logic lab=tap}
 C {lab_pin.sym} 360 -220 0 1 {name=l108 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 480 -220 0 0 {name=MU3_2
-W=0.42
+W=0.64
 L=0.30
 nf=1
 mult=1
@@ -518,7 +518,7 @@ C {lab_pin.sym} 460 -220 0 0 {name=l110 sig_type=std_logic lab=gate3}
 C {lab_pin.sym} 500 -190 0 1 {name=l111 sig_type=std_logic lab=tap}
 C {lab_pin.sym} 500 -220 0 1 {name=l112 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 620 -220 0 0 {name=MU3_3
-W=0.42
+W=0.64
 L=0.30
 nf=1
 mult=1
@@ -536,7 +536,7 @@ C {lab_pin.sym} 600 -220 0 0 {name=l114 sig_type=std_logic lab=gate3}
 C {lab_pin.sym} 640 -190 0 1 {name=l115 sig_type=std_logic lab=tap}
 C {lab_pin.sym} 640 -220 0 1 {name=l116 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 760 -220 0 0 {name=MU3_4
-W=0.42
+W=0.64
 L=0.30
 nf=1
 mult=1
@@ -554,7 +554,7 @@ C {lab_pin.sym} 740 -220 0 0 {name=l118 sig_type=std_logic lab=gate3}
 C {lab_pin.sym} 780 -190 0 1 {name=l119 sig_type=std_logic lab=tap}
 C {lab_pin.sym} 780 -220 0 1 {name=l120 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 900 -220 0 0 {name=MU3_5
-W=0.42
+W=0.64
 L=0.30
 nf=1
 mult=1
@@ -572,7 +572,7 @@ C {lab_pin.sym} 880 -220 0 0 {name=l122 sig_type=std_logic lab=gate3}
 C {lab_pin.sym} 920 -190 0 1 {name=l123 sig_type=std_logic lab=tap}
 C {lab_pin.sym} 920 -220 0 1 {name=l124 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1040 -220 0 0 {name=MU3_6
-W=0.42
+W=0.64
 L=0.30
 nf=1
 mult=1
@@ -590,7 +590,7 @@ C {lab_pin.sym} 1020 -220 0 0 {name=l126 sig_type=std_logic lab=gate3}
 C {lab_pin.sym} 1060 -190 0 1 {name=l127 sig_type=std_logic lab=tap}
 C {lab_pin.sym} 1060 -220 0 1 {name=l128 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1180 -220 0 0 {name=MU3_7
-W=0.42
+W=0.64
 L=0.30
 nf=1
 mult=1
@@ -689,7 +689,7 @@ C {lab_pin.sym} 30 10 0 1 {name=l149 sig_type=std_logic lab=gate4}
 C {lab_pin.sym} 30 70 0 1 {name=l150 sig_type=std_logic lab=vss}
 T {estimated wire load} 0 80 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 40 0 0 {name=MU4_0
-W=0.42
+W=0.64
 L=0.30
 nf=1
 mult=1
@@ -707,7 +707,7 @@ C {lab_pin.sym} 180 40 0 0 {name=l152 sig_type=std_logic lab=gate4}
 C {lab_pin.sym} 220 70 0 1 {name=l153 sig_type=std_logic lab=tap}
 C {lab_pin.sym} 220 40 0 1 {name=l154 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 340 40 0 0 {name=MU4_1
-W=0.42
+W=0.64
 L=0.30
 nf=1
 mult=1
@@ -725,7 +725,7 @@ C {lab_pin.sym} 320 40 0 0 {name=l156 sig_type=std_logic lab=gate4}
 C {lab_pin.sym} 360 70 0 1 {name=l157 sig_type=std_logic lab=tap}
 C {lab_pin.sym} 360 40 0 1 {name=l158 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 480 40 0 0 {name=MU4_2
-W=0.42
+W=0.64
 L=0.30
 nf=1
 mult=1
@@ -743,7 +743,7 @@ C {lab_pin.sym} 460 40 0 0 {name=l160 sig_type=std_logic lab=gate4}
 C {lab_pin.sym} 500 70 0 1 {name=l161 sig_type=std_logic lab=tap}
 C {lab_pin.sym} 500 40 0 1 {name=l162 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 620 40 0 0 {name=MU4_3
-W=0.42
+W=0.64
 L=0.30
 nf=1
 mult=1
@@ -761,7 +761,7 @@ C {lab_pin.sym} 600 40 0 0 {name=l164 sig_type=std_logic lab=gate4}
 C {lab_pin.sym} 640 70 0 1 {name=l165 sig_type=std_logic lab=tap}
 C {lab_pin.sym} 640 40 0 1 {name=l166 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 760 40 0 0 {name=MU4_4
-W=0.42
+W=0.64
 L=0.30
 nf=1
 mult=1
@@ -779,7 +779,7 @@ C {lab_pin.sym} 740 40 0 0 {name=l168 sig_type=std_logic lab=gate4}
 C {lab_pin.sym} 780 70 0 1 {name=l169 sig_type=std_logic lab=tap}
 C {lab_pin.sym} 780 40 0 1 {name=l170 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 900 40 0 0 {name=MU4_5
-W=0.42
+W=0.64
 L=0.30
 nf=1
 mult=1
@@ -797,7 +797,7 @@ C {lab_pin.sym} 880 40 0 0 {name=l172 sig_type=std_logic lab=gate4}
 C {lab_pin.sym} 920 70 0 1 {name=l173 sig_type=std_logic lab=tap}
 C {lab_pin.sym} 920 40 0 1 {name=l174 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1040 40 0 0 {name=MU4_6
-W=0.42
+W=0.64
 L=0.30
 nf=1
 mult=1
@@ -815,7 +815,7 @@ C {lab_pin.sym} 1020 40 0 0 {name=l176 sig_type=std_logic lab=gate4}
 C {lab_pin.sym} 1060 70 0 1 {name=l177 sig_type=std_logic lab=tap}
 C {lab_pin.sym} 1060 40 0 1 {name=l178 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1180 40 0 0 {name=MU4_7
-W=0.42
+W=0.64
 L=0.30
 nf=1
 mult=1
@@ -833,7 +833,7 @@ C {lab_pin.sym} 1160 40 0 0 {name=l180 sig_type=std_logic lab=gate4}
 C {lab_pin.sym} 1200 70 0 1 {name=l181 sig_type=std_logic lab=tap}
 C {lab_pin.sym} 1200 40 0 1 {name=l182 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1320 40 0 0 {name=MU4_8
-W=0.42
+W=0.64
 L=0.30
 nf=1
 mult=1
@@ -851,7 +851,7 @@ C {lab_pin.sym} 1300 40 0 0 {name=l184 sig_type=std_logic lab=gate4}
 C {lab_pin.sym} 1340 70 0 1 {name=l185 sig_type=std_logic lab=tap}
 C {lab_pin.sym} 1340 40 0 1 {name=l186 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1460 40 0 0 {name=MU4_9
-W=0.42
+W=0.64
 L=0.30
 nf=1
 mult=1
@@ -869,7 +869,7 @@ C {lab_pin.sym} 1440 40 0 0 {name=l188 sig_type=std_logic lab=gate4}
 C {lab_pin.sym} 1480 70 0 1 {name=l189 sig_type=std_logic lab=tap}
 C {lab_pin.sym} 1480 40 0 1 {name=l190 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1600 40 0 0 {name=MU4_10
-W=0.42
+W=0.64
 L=0.30
 nf=1
 mult=1
@@ -887,7 +887,7 @@ C {lab_pin.sym} 1580 40 0 0 {name=l192 sig_type=std_logic lab=gate4}
 C {lab_pin.sym} 1620 70 0 1 {name=l193 sig_type=std_logic lab=tap}
 C {lab_pin.sym} 1620 40 0 1 {name=l194 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1740 40 0 0 {name=MU4_11
-W=0.42
+W=0.64
 L=0.30
 nf=1
 mult=1
@@ -905,7 +905,7 @@ C {lab_pin.sym} 1720 40 0 0 {name=l196 sig_type=std_logic lab=gate4}
 C {lab_pin.sym} 1760 70 0 1 {name=l197 sig_type=std_logic lab=tap}
 C {lab_pin.sym} 1760 40 0 1 {name=l198 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1880 40 0 0 {name=MU4_12
-W=0.42
+W=0.64
 L=0.30
 nf=1
 mult=1
@@ -923,7 +923,7 @@ C {lab_pin.sym} 1860 40 0 0 {name=l200 sig_type=std_logic lab=gate4}
 C {lab_pin.sym} 1900 70 0 1 {name=l201 sig_type=std_logic lab=tap}
 C {lab_pin.sym} 1900 40 0 1 {name=l202 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 2020 40 0 0 {name=MU4_13
-W=0.42
+W=0.64
 L=0.30
 nf=1
 mult=1
@@ -941,7 +941,7 @@ C {lab_pin.sym} 2000 40 0 0 {name=l204 sig_type=std_logic lab=gate4}
 C {lab_pin.sym} 2040 70 0 1 {name=l205 sig_type=std_logic lab=tap}
 C {lab_pin.sym} 2040 40 0 1 {name=l206 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 2160 40 0 0 {name=MU4_14
-W=0.42
+W=0.64
 L=0.30
 nf=1
 mult=1
@@ -959,7 +959,7 @@ C {lab_pin.sym} 2140 40 0 0 {name=l208 sig_type=std_logic lab=gate4}
 C {lab_pin.sym} 2180 70 0 1 {name=l209 sig_type=std_logic lab=tap}
 C {lab_pin.sym} 2180 40 0 1 {name=l210 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 2300 40 0 0 {name=MU4_15
-W=0.42
+W=0.64
 L=0.30
 nf=1
 mult=1

@@ -88,6 +88,11 @@ switch -- $mode {
             lipod::bench::figure n_code0 [expr {1.0 / $gap0}]
         }
 
+        # range and step from the search's code-0 and code-31 runs
+        set span [lipod::trim_range [dict get $trim gaps]]
+        lipod::bench::figure range_pct [dict get $span range_pct]
+        lipod::bench::figure step_pct  [dict get $span step_pct]
+
         # miss, named by side
         switch -- [lipod::trim_miss $trim] {
             low {

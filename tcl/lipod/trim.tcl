@@ -117,3 +117,36 @@ proc ::lipod::trim_miss {found {low 90} {high 110}} {
     }
     return {}
 }
+
+# ----------------------------------------------------------------------------
+# Range and step
+# ----------------------------------------------------------------------------
+# The stress ring is the same in every run of one search, so the reference
+# period at a code is (1 - gap) times the stress period, and the range is
+# the period at code last against code first. Returns both in %.
+
+namespace eval ::lipod {
+    namespace export trim_range
+}
+
+proc ::lipod::trim_range {gaps {first 0} {last 31}} {
+    if {![string is integer -strict $first] || ![string is integer -strict $last] || $last <= $first} {
+        error "lipod: codes $first to $last do not make a range" {} {LIPOD ARGS}
+    }
+    if {[catch {dict size $gaps}]} {
+        error "lipod: '$gaps' is not a list of codes and gaps" {} {LIPOD ARGS}
+    }
+    foreach code [list $first $last] {
+        if {![dict exists $gaps $code]} {
+            error "lipod: no gap at code $code" {} {LIPOD ARGS}
+        }
+        set value [dict get $gaps $code]
+        if {![string is double -strict $value] || !($value > -1.0 && $value < 1.0)} {
+            error "lipod: gap '$value' at code $code is not a ring gap" {} {LIPOD ARGS}
+        }
+    }
+    set gap_first [dict get $gaps $first]
+    set gap_last  [dict get $gaps $last]
+    set range [expr {(($gap_first - $gap_last) / (1.0 - $gap_first)) * 100.0}]
+    return [dict create range_pct $range step_pct [expr {$range / ($last - $first)}]]
+}
