@@ -277,11 +277,11 @@ unit's channel sits on ``tap`` and its gate is driven from the trim bit
 through two inverters on the ring's own rail, so the switched charge
 follows the ring's supply. Code 0 is the fastest reference, and each code
 slows it by about 0.1 % of its period. The stress ring carries the same bank
-held at code 0, so both rings see the same off-state load. The schematic
-trim-step runs of 2026-12-24 gave a full range of 2.67 % (ss) to 3.22 %
-(ff) of the reference period at 1.8 V and 27 C, with a mean step of
-0.086 % (ss) to 0.104 % (ff) (`Trim step over corners <trim_step.rst>`_,
-section 2).
+held at code 0, so both rings see the same off-state load. On the
+extracted core without mismatch, the trim-step runs of 2026-12-24 gave a
+full range of 3.18 % (ss) to 3.65 % (ff) of the reference period at 1.8 V
+and 27 C, with a mean step of 0.103 % (ss) to 0.118 % (ff) (`Trim step
+over corners <trim_step.rst>`_, section 2).
 
 Trim is set once per part at 1.8 V and 27 C, and the first code from zero
 whose N reaches 90 is kept. The search works on the ring gap 1/N, which the
