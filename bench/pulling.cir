@@ -5,9 +5,9 @@
 * ----------------------------------------------------------------------------
 * Supplies
 * ----------------------------------------------------------------------------
-vvdd     vdd_pin     0   dc <VDD>
+vvdd     vdd_pin     0   dc {vdd}
 rvdd     vdd_pin     vdd 0.5
-vvstress vstress_pin 0   dc <VSTRESS>
+vvstress vstress_pin 0   dc {vstress}
 rvstress vstress_pin vstress 0.5
 
 * ----------------------------------------------------------------------------
@@ -15,7 +15,7 @@ rvstress vstress_pin vstress 0.5
 * ----------------------------------------------------------------------------
 vstress_in stress_src 0 dc 0
 rstress_in stress_src stress 1k
-vmeas_in   meas_src   0 pwl(0 0 5n 0 5.1n <VDD>)
+vmeas_in   meas_src   0 pwl(0 0 5n 0 5.1n {vdd})
 rmeas_in   meas_src   meas 1k
 
 vt0 t0_src 0 dc 0
@@ -35,7 +35,7 @@ rt4 t4_src t4 1k
 * Each output drives one clkbuf_1, the cell on the count logic's clock pin.
 xdut vdd vstress 0 stress meas t0 t1 t2 t3 t4 ref_a ref_b str_a str_b lipod_core
 
-vvload vdd_load 0 dc <VDD>
+vvload vdd_load 0 dc {vdd}
 xload_ref_a ref_a 0 0 vdd_load vdd_load load_ref_a sky130_fd_sc_hd__clkbuf_1
 xload_ref_b ref_b 0 0 vdd_load vdd_load load_ref_b sky130_fd_sc_hd__clkbuf_1
 xload_str_a str_a 0 0 vdd_load vdd_load load_str_a sky130_fd_sc_hd__clkbuf_1

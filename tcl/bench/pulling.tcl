@@ -5,13 +5,9 @@
 lappend auto_path [file dirname [file dirname [file normalize [info script]]]]
 package require lipod
 
-foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD SIGNOFF_VSTRESS} {
-    if {![info exists env($name)] || $env($name) eq ""} {
-        error "lipod: $name is not set"
-    }
-}
-set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
-set vdd  $env(SIGNOFF_VDD)
+set corner [lipod::bench::corner]
+set vdd    [dict get $corner vdd]
+set dir    [dict get $corner dir]
 
 # ----------------------------------------------------------------------------
 # Deck
@@ -21,21 +17,10 @@ set vdd  $env(SIGNOFF_VDD)
 
 set from 30e-9
 set stop 250e-9
-set channel [open [file join $root bench pulling.cir] r]
-set text [string map [list <VDD> $vdd <VSTRESS> $env(SIGNOFF_VSTRESS) <STOP> $stop] [read $channel]]
-close $channel
-set deck [file join $env(SIGNOFF_DIR) pulling.sp]
-set out [open $deck w]
-puts $out "* Lipod core alone: ring pulling at code 0"
-puts $out ".include $env(SIGNOFF_HEADER)"
-puts $out ".include $env(SIGNOFF_NETLIST)"
-puts $out ".include [file join $env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd spice sky130_fd_sc_hd.spice]"
-puts $out $text
-puts $out ".end"
-close $out
-
+set deck [lipod::bench::write_deck "Lipod core alone: ring pulling at code 0" \
+    [dict create <STOP> $stop] bench/pulling.cir pulling.sp]
 set here [pwd]
-cd $env(SIGNOFF_DIR)
+cd $dir
 lipod::run_ngspice pulling.sp pulling.log
 cd $here
 
@@ -43,7 +28,7 @@ cd $here
 # Swing over the whole beats after start-up
 # ----------------------------------------------------------------------------
 
-set file [file join $env(SIGNOFF_DIR) rings.txt]
+set file [file join $dir rings.txt]
 lassign [lipod::read_wave $file 1] times reference
 lassign [lipod::read_wave $file 3] times stress
 set level [expr {$vdd / 2.0}]
@@ -54,10 +39,10 @@ if {$until eq ""} {
     error "lipod: no whole beat fits between [expr {$from * 1e9}] and [expr {$stop * 1e9}] ns"
 }
 set swing [lipod::period_swing $edges_ref $from $until]
-set gap [expr {1.0 - [lipod::mean_period $edges_ref] / [lipod::mean_period $edges_str]}]
+set gap [expr {1.0 - [dict get $swing mean] / [dict get [lipod::period_swing $edges_str $from $until] mean]}]
 
 puts [format "pulling: %d reference cycles from %.1f to %.1f ns" \
     [dict get $swing cycles] [expr {$from * 1e9}] [expr {$until * 1e9}]]
-puts [format "period_ref_ns = %.6g" [expr {[dict get $swing mean] * 1e9}]]
-puts [format "gap_code0_pct = %.6g" [expr {$gap * 100.0}]]
-puts [format "swing_ppm = %.6g" [dict get $swing ppm]]
+lipod::bench::figure period_ref_ns [expr {[dict get $swing mean] * 1e9}]
+lipod::bench::figure gap_code0_pct [expr {$gap * 100.0}]
+lipod::bench::figure swing_ppm     [dict get $swing ppm]
