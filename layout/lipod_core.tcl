@@ -1577,7 +1577,7 @@ array set core {
     signal_width     0.4
     strap_pitch      2.8
     strap_margin     1.5
-    skew_mim         2.85
+    skew_mim         3.15
 }
 
 # Band tracks from the row outwards

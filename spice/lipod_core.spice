@@ -18,7 +18,7 @@ xring_str vring_str en_str tap_str str_a str_b vss lipod_ring
 xtrim_ref tap_ref t0  t1  t2  t3  t4  vring_ref vss lipod_trim
 xtrim_str tap_str vss vss vss vss vss vring_str vss lipod_trim
 
-* skew load, 18 fF, a code-0 gap of about 2.3 (ff) to 2.7 % (ss) when drawn
-xskew tap_str vss sky130_fd_pr__cap_mim_m3_1 W=2.85 L=2.85 MF=1
+* skew load, 22 fF, a mean code-0 gap of about 2.2 (ff) to 2.7 % (ss) when drawn
+xskew tap_str vss sky130_fd_pr__cap_mim_m3_1 W=3.15 L=3.15 MF=1
 
 .ends lipod_core

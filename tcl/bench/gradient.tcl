@@ -73,25 +73,25 @@ lipod::bench::figure gradient_devices [llength $devices]
 # ----------------------------------------------------------------------------
 # Trim, then the count at that code with and without the gradient
 # ----------------------------------------------------------------------------
-# Every count is taken over two whole beats, because the gradient moves N
-# by a fraction of a count. All counts share the benches' step, so its own
-# error is common to them.
+# Every count is taken over two whole beats at the first stage nodes,
+# because the gradient moves N by a fraction of a count. All counts share
+# the benches' step, so its own error is common to them.
 
 set run  [lipod::bench::ring_deck "lipod gradient"]
 set from [dict get $run from]
 set stop [dict get $run stop]
 lipod::bench::open_session [dict get $run deck]
-lipod::bench::command "save v(xdut.ref_out) v(xdut.str_out)"
+lipod::bench::command "save [lipod::bench::ring_vectors]"
 foreach line [lipod::aging_save $devices grad] { lipod::bench::command $line }
 
 set trim [lipod::bench::trim $stop $from]
 lipod::bench::figure trim_code [dict get $trim code]
-set probe [lipod::bench::ring_count $stop $from $vdd]
+set probe [lipod::bench::stage_count $stop $from $vdd]
 set beat [expr {[dict get $probe n] * [dict get $probe period_ref]}]
 
 proc count {shifts} {
     foreach line [lipod::threshold_lines $::devices $shifts grad] { lipod::bench::command $line }
-    set run [lipod::bench::ring_count [expr {$::from + 2.2 * $::beat}] $::from $::vdd {} 1]
+    set run [lipod::bench::stage_count [expr {$::from + 2.2 * $::beat}] $::from $::vdd 1]
     if {![dict get $run whole_beats] || ![dict exists $run n]} {
         error "lipod: no whole beat at the trimmed code"
     }
