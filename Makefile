@@ -55,7 +55,7 @@ CORE_CELLS := lipod_ring lipod_trim lipod_header
 
 layout: $(LAYOUT) $(LVS)
 
-$(LAYOUT): layout/lipod_core.tcl
+$(LAYOUT): layout/lipod_core.tcl layout/primitives.tcl
 	@mkdir -p build/layout && rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/lipod_core.tcl > build/layout/magic.log 2>&1 \
 	    || { tail -20 build/layout/magic.log; exit 1; }
