@@ -40,20 +40,23 @@ $(COSIM): rtl/lipod_count.sv sim/lipod_count_cosim.v
 	@test -s $@
 
 # ----------------------------------------------------------------------------
-# Drawn core
+# Drawn blocks
 # ----------------------------------------------------------------------------
-# layout draws the core in Magic and builds its flat LVS schematic. plot
-# renders the committed picture of the layout into doc/.
+# layout draws the core and the beat detector in Magic and builds their flat
+# LVS schematics. plot renders the committed pictures of the layouts into
+# doc/.
 
 MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
 LAYOUT     := build/layout/lipod_core.gds
 LVS        := build/lvs/lipod_core.spice
 CORE_CELLS := lipod_ring lipod_trim lipod_header
+BEAT_LAYOUT := build/layout/lipod_beat.gds
+BEAT_LVS    := build/lvs/lipod_beat.spice
 
 .PHONY: layout lvs plot coupling gradient
 
-layout: $(LAYOUT) $(LVS)
+layout: $(LAYOUT) $(LVS) $(BEAT_LAYOUT) $(BEAT_LVS)
 
 $(LAYOUT): layout/lipod_core.tcl layout/primitives.tcl
 	@mkdir -p build/layout && rm -f $@
@@ -61,14 +64,25 @@ $(LAYOUT): layout/lipod_core.tcl layout/primitives.tcl
 	    || { tail -20 build/layout/magic.log; exit 1; }
 	@test -s $@ || { tail -20 build/layout/magic.log; exit 1; }
 
-lvs: $(LVS)
+$(BEAT_LAYOUT): layout/lipod_beat.tcl layout/primitives.tcl
+	@mkdir -p build/layout && rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/lipod_beat.tcl > build/layout/lipod_beat.log 2>&1 \
+	    || { tail -20 build/layout/lipod_beat.log; exit 1; }
+	@test -s $@ || { tail -20 build/layout/lipod_beat.log; exit 1; }
+
+lvs: $(LVS) $(BEAT_LVS)
 
 $(LVS): tcl/lvs_netlist.tcl spice/lipod_core.spice $(CORE_CELLS:%=build/xschem/%.spice)
 	@mkdir -p build/lvs
 	tclsh tcl/lvs_netlist.tcl lipod_core $@ $(CORE_CELLS:%=build/xschem/%.spice) spice/lipod_core.spice
 
-plot: $(LAYOUT)
+$(BEAT_LVS): tcl/lvs_netlist.tcl build/xschem/lipod_beat.spice
+	@mkdir -p build/lvs
+	tclsh tcl/lvs_netlist.tcl lipod_beat $@ build/xschem/lipod_beat.spice
+
+plot: $(LAYOUT) $(BEAT_LAYOUT)
 	$(PYTHON_EXE) layout/lipod_plot.py $(LAYOUT) doc/lipod_core_layout.png
+	$(PYTHON_EXE) layout/lipod_plot.py $(BEAT_LAYOUT) doc/lipod_beat_layout.png
 
 # Outside CI: the extracted capacitances between the two rings' nets, and
 # the trimmed count at tt under a threshold gradient along and across the
