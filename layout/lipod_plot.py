@@ -1,7 +1,9 @@
 # ----------------------------------------------------------------------------
-# lipod_plot.py : picture and size of the drawn core
+# lipod_plot.py : picture and size of a drawn cell
 # ----------------------------------------------------------------------------
 # Usage: $PYTHON_EXE layout/lipod_plot.py GDS PNG
+# The generator of the committed layout pictures, doc/lipod_core_layout.png
+# and doc/lipod_beat_layout.png (make plot), for the top cell of any GDS.
 
 import os
 import sys
@@ -10,6 +12,7 @@ import klayout.db as db
 import klayout.lay as lay
 
 WIDTH_PX = 480
+MIN_HEIGHT_PX = 160
 MAX_BYTES = 200_000
 
 # Layers left out of the picture to keep it readable and small
@@ -43,8 +46,12 @@ def main():
     view.max_hier()
     view.zoom_box(box.enlarged(1.0, 1.0))
 
-    height_px = round(WIDTH_PX * (box.height() + 2.0) / (box.width() + 2.0))
-    view.save_image(png, WIDTH_PX, height_px)
+    # A wide, low cell is drawn wider, so that its picture keeps a readable
+    # height
+    aspect = (box.height() + 2.0) / (box.width() + 2.0)
+    width_px = max(WIDTH_PX, round(MIN_HEIGHT_PX / aspect))
+    height_px = round(width_px * aspect)
+    view.save_image(png, width_px, height_px)
     size = os.path.getsize(png)
     if size > MAX_BYTES:
         sys.exit(f"lipod_plot: {png} is {size} bytes, over {MAX_BYTES}")
