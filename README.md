@@ -38,7 +38,7 @@ The blocks are placed in the files listed in the following table.
 | lipod_ring   | xschem leaf  | `xschem/lipod_ring.sch`       | NAND2 enable and six inverters (nfet W 2.2 L 0.40 um, pfet W 5.6 L 0.15 um), one 57 fF MIM per node, two equal output buffers, `tap` node |
 | lipod_trim   | xschem leaf  | `xschem/lipod_trim.sch`       | 5-bit binary bank of 31 switched nfet_01v8 units (W 0.64 L 0.30 um) on `tap` |
 | lipod_header | xschem leaf  | `xschem/lipod_header.sch`     | vdd and vstress PMOS headers, break-before-make, max-rail selector, rail clamp |
-| lipod_beat   | xschem leaf  | `xschem/lipod_beat.sch`       | TSPC sampler, three more TSPC stages, beat from the third, edge pulse from the second and fourth, reset while meas is low |
+| lipod_beat   | xschem leaf, drawn | `xschem/lipod_beat.sch`, `layout/lipod_beat.tcl` | TSPC sampler, three more TSPC stages, beat from the third, edge pulse from the second and fourth, reset while meas is low |
 | lipod_core   | SPICE, drawn | `spice/lipod_core.spice`, `layout/lipod_core.tcl` | both rings and headers, trim bank, 18 fF skew MIM and dummy bank on the stress ring |
 | lipod_top    | SPICE        | `spice/lipod_top.spice`       | core, detector, dummy clock load |
 | lipod_count  | SystemVerilog| `rtl/lipod_count.sv`          | run reset, beat synchroniser, 3- and 8-cycle windows as shift rows, counter in two halves with a registered carry, latch a cycle after the closing edge, done, ovf |
@@ -199,6 +199,22 @@ trimmed N1 by 0.16 counts along the row and under 0.002 counts across it,
 against 3.0 counts across the axis of the mirrored drawing
 (`doc/gradient.rst`).
 
+The beat detector is drawn by `layout/lipod_beat.tcl` in the same way, as
+one row of slots, each a pfet over an nfet with their gate contacts facing
+across a narrow gap: the three TSPC stages, the beat buffer, the fourth
+stage, the edge gate and the meas buffer. A stage's own nets run on two
+met3 tracks in the gap and clk, run, d, q2 and the ports on met3 above the
+vdd rail. d and clk enter on the west edge on met3 and run the same length
+to the sampler's first slot, meas enters on the east edge and beat and edge
+leave by the north edge above their drivers. The cell measures 65.4 x 9.4 um,
+615 um2. `signoff/lipod_beat.toml` holds its DRC in KLayout and Magic, LVS
+(72 devices) and its clock-to-beat delay at ss, which is open at 582 ps
+against the 490 ps that the count logic's input delay covers
+(`doc/failures/beat_layout_delay.rst`). The benches of `signoff/lipod.toml`
+still simulate the detector from its schematic.
+
+![Drawn beat detector](doc/lipod_beat_layout.png)
+
 `signoff/lipod_core.toml` holds the core alone: DRC in KLayout and Magic,
 LVS against the flat schematic that `make lvs` builds
 (`build/lvs/lipod_core.spice`, without estimated wire loads), the
@@ -247,10 +263,11 @@ beat detector is simulated from its schematic. The core is the extracted
 one.
 
 `make test` is what `.ci/run` calls. It builds the leaf netlists with
-xschem, the d_cosim library with Verilator, the core's GDS with Magic and
-its flat LVS schematic, and the count logic through the stock flow, runs
+xschem, the d_cosim library with Verilator, the GDS of the core and the detector
+with Magic and their flat LVS schematics, and the count logic through the stock flow, runs
 the Tcl tests (tcltest), the count logic's testbench in Icarus, and
-`signoff run` on `signoff/lipod.toml` and `signoff/lipod_core.toml`.
+`signoff run` on `signoff/lipod.toml`, `signoff/lipod_core.toml` and
+`signoff/lipod_beat.toml`.
 `make datasheet RUN=build/signoff/lipod LABEL="..."` then makes the
 datasheet's tables and plots from that run (gnuplot from Debian). The
 clean-clone CI run 721a762 took 3850 s of wall time on 8 cores, with
@@ -372,8 +389,9 @@ are in `doc/mismatch.rst`. The design review of the plan is kept in
 
 ## 8. Open items
 
-Items not met are listed in `signoff/pending`, which CI prints. Only the
-stretch row `repeatability` stands there, missed after three recorded
+Items not met are listed in `signoff/pending`, which CI prints. The drawn
+detector's `clock_to_beat` stands there (section 5), and so does the
+stretch row `repeatability`, missed after three recorded
 attempts, with its best figure, an estimate from .noise by
 `tcl/bench/jitter.tcl` (`doc/failures/ring_flicker_repeatability.rst`).
 Meeting it at N = 110 would need about 2.3 times the ring power, beyond the
