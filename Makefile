@@ -191,8 +191,8 @@ logic-reset:
 # ----------------------------------------------------------------------------
 # flow builds the count logic from source with ORFS into build/flow, on two
 # cores. The flow bench of signoff/lipod.toml times the routed design at
-# each pairing (tclsh tcl/bench/flow.tcl prints the same by hand). flow-detector runs the deck behind the detector
-# delays of flow/lipod_count.sdc, outside CI.
+# each pairing (tclsh tcl/bench/flow.tcl prints the same by hand). flow-detector runs the deck behind the
+# detector delays of flow/lipod_count.sdc on the drawn detector's extracted netlist, outside CI.
 
 FLOW_HOME  ?= /opt/orfs/flow
 FLOW_WORK  ?= build/flow
@@ -212,11 +212,12 @@ $(FLOW_ODB): rtl/lipod_count.sv spice/lipod_timing.spice $(wildcard flow/*.mk fl
 	@mkdir -p $(FLOW_WORK)
 	$(FLOW_MAKE) finish > $(FLOW_WORK)/orfs.log 2>&1 || { tail -30 $(FLOW_WORK)/orfs.log; exit 1; }
 
-flow-detector: build/xschem/lipod_beat.spice
+flow-detector: $(BEAT_LAYOUT)
 	@mkdir -p build/flow-detector
+	signoff extract signoff/lipod_beat.toml lipod_beat
 	for corner in ss ff; do \
 	    tclsh tcl/block_deck.tcl flow/detector.sp $$corner build/flow-detector/detector_$$corner.sp \
-	        build/xschem/lipod_beat.spice || exit 1; \
+	        build/extracted/lipod_beat.spice || exit 1; \
 	done
 	cd build/flow-detector && ngspice -b detector_ss.sp > detector_ss.log 2>&1 \
 	    && ngspice -b -D fast=1 detector_ff.sp > detector_ff.log 2>&1

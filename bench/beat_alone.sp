@@ -7,8 +7,8 @@ Lipod beat detector alone: clock-to-output delay
 * edges and a real source impedance. d changes at a falling clk edge, half a
 * period before the rising edge that samples it, and beat follows on the
 * second rising edge after that one. The delay is taken from that edge at
-* the detector's clk pin to beat, at the 50 % points, for rising and falling
-* d over three periods of d. beat and edge carry the 7 fF of the logic's
+* the detector's clk pin to beat and to edge, at the 50 % points, for
+* rising and falling d over three periods of d. beat and edge carry the 7 fF of the logic's
 * pins. The clk period is the slow pairing's 2.70 ns of
 * spice/lipod_timing.spice.
 
@@ -142,11 +142,13 @@ echo "failures = $&failures"
 if failures = 0
   let beat_max = max(beat_rise_max, beat_fall_max)
   let beat_max_ps = beat_max*1e12
+  let output_max_ps = max(beat_max, edge_max)*1e12
   let beat_rise_ps = beat_rise_max*1e12
   let beat_fall_ps = beat_fall_max*1e12
   let beat_min_ps = beat_min*1e12
   let edge_max_ps = edge_max*1e12
   let edge_min_ps = edge_min*1e12
+  echo "clock_to_output_ps = $&output_max_ps"
   echo "clock_to_beat_ps = $&beat_max_ps"
   echo "clock_to_beat_rise_ps = $&beat_rise_ps"
   echo "clock_to_beat_fall_ps = $&beat_fall_ps"

@@ -47,23 +47,23 @@ set_load 0.010 [all_outputs]
 # beat and beat_edge move after a rising reference edge at the clk_ref pin,
 # by the detector's clock-to-output delay plus the drift of the stress edge
 # at the smallest count in range (flow/detector.sp, make flow-detector, on
-# the detector's schematic at every supply and temperature end). They count
-# from the port, not from the tree, because the detector is clocked ahead
-# of it, so the tree's delay counts against setup into the falling-edge
-# first stage and for its hold.
+# the drawn detector's extracted netlist at every supply and temperature
+# end). They count from the port, not from the tree, because the detector
+# is clocked ahead of it, so the tree's delay counts against setup into the
+# falling-edge first stage and for its hold.
 
 # Falls of beat, and edge pulses from bounce on a fall, follow a falling
 # reference edge instead and reach the first stage near its own edge. They
 # never start or close a count, and the second stage resolves them.
 
 # The least delay is the clock-to-output delay from the stress edge, at
-# 1.89 V and -20 C (ss 230 ps, ff 154 ps). The greatest is at 1.71 V and
-# -20 C (ss 854 ps, ff 586 ps). Both are rounded outwards.
+# 1.89 V and -20 C (ss 371 ps, ff 247 ps). The greatest is at 1.71 V and
+# -20 C (ss 1190 ps, ff 786 ps). Both are rounded outwards.
 
 #                 min     max     (ns)
 set detector {
-    ss          {0.22    0.86}
-    ff          {0.15    0.59}
+    ss          {0.37    1.20}
+    ff          {0.24    0.79}
 }
 lassign [dict get $detector $pairing] detector_min detector_max
 
