@@ -264,10 +264,12 @@ model-lint:
 # Only SIGNOFF PASS is signed off. OPEN passes here while every failing item
 # stands in signoff/pending. The configurations run side by side, so the
 # core alone's long pulling runs overlap the whole circuit's rows; each log
-# is printed whole once its run ends.
+# is printed whole once its run ends. The whole circuit takes every core,
+# because it runs on alone for most of an hour once the drawn blocks'
+# configurations have ended.
 
 SIGNOFF_JOBS       ?= 3
-SIGNOFF_JOBS_lipod ?= 5
+SIGNOFF_JOBS_lipod ?= 8
 
 signoff: all
 	@echo "signoff/pending:"; sed 's/^/  /' signoff/pending
