@@ -36,9 +36,10 @@ module lipod_model #(
 
     real ref_period_ns, ref_period_per_v, ref_period_per_c, ref_period_per_vc;
     real gap_0, gap_per_v, gap_per_c, gap_per_vc, gap_per_code;
+    real gap_per_code_per_v, gap_per_code_per_c, gap_per_code_per_vc;
     real shift_period_per_v, shift_period_per_v2;
 
-    localparam int NAMES = 11;
+    localparam int NAMES = 14;
 
     initial begin
         string       path, line, name, rest;
@@ -69,8 +70,11 @@ module lipod_model #(
             else if (name == "gap_per_c")           begin gap_per_c           = value; seen[6]  = 1'b1; end
             else if (name == "gap_per_vc")          begin gap_per_vc          = value; seen[7]  = 1'b1; end
             else if (name == "gap_per_code")        begin gap_per_code        = value; seen[8]  = 1'b1; end
-            else if (name == "shift_period_per_v")  begin shift_period_per_v  = value; seen[9]  = 1'b1; end
-            else if (name == "shift_period_per_v2") begin shift_period_per_v2 = value; seen[10] = 1'b1; end
+            else if (name == "gap_per_code_per_v")  begin gap_per_code_per_v  = value; seen[9]  = 1'b1; end
+            else if (name == "gap_per_code_per_c")  begin gap_per_code_per_c  = value; seen[10] = 1'b1; end
+            else if (name == "gap_per_code_per_vc") begin gap_per_code_per_vc = value; seen[11] = 1'b1; end
+            else if (name == "shift_period_per_v")  begin shift_period_per_v  = value; seen[12] = 1'b1; end
+            else if (name == "shift_period_per_v2") begin shift_period_per_v2 = value; seen[13] = 1'b1; end
             else $fatal(1, "lipod_model: %s line %0d names no parameter (%s)", path, number, name);
         end
         $fclose(file);
@@ -82,10 +86,11 @@ module lipod_model #(
     // ------------------------------------------------------------------------
     // The stress ring does not see the trim code, so it runs at the code-0
     // reference frequency times one less the code-0 gap, slowed by the
-    // threshold shift.
+    // threshold shift. The trim step is scaled by its supply and temperature
+    // law, which is 1 at 1.8 V and 27 C.
 
     real dv, dt;
-    real period_zero_ns, gap_zero, gap_code, stretch;
+    real period_zero_ns, gap_zero, gap_step, gap_code, stretch;
     real f_ref_hz, f_stress_hz;
 
     always @* begin
@@ -94,7 +99,9 @@ module lipod_model #(
         period_zero_ns = ref_period_ns * $exp(ref_period_per_v * dv + ref_period_per_c * dt
                                               + ref_period_per_vc * dv * dt);
         gap_zero       = gap_0 + gap_per_v * dv + gap_per_c * dt + gap_per_vc * dv * dt;
-        gap_code       = gap_zero - gap_per_code * real'(trim);
+        gap_step       = gap_per_code * $exp(gap_per_code_per_v * dv + gap_per_code_per_c * dt
+                                             + gap_per_code_per_vc * dv * dt);
+        gap_code       = gap_zero - gap_step * real'(trim);
         stretch        = 1.0 + shift_period_per_v * shift_v + shift_period_per_v2 * shift_v * shift_v;
         f_ref_hz       = 1.0e9 / period_zero_ns * (1.0 - gap_zero) / (1.0 - gap_code);
         f_stress_hz    = 1.0e9 / period_zero_ns * (1.0 - gap_zero) / stretch;

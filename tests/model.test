@@ -32,7 +32,26 @@ proc ref_point {vdd temp} {
     dict create vdd $vdd temp $temp period $period
 }
 
+proc span_point {vdd temp} {
+    set dv [expr {$vdd - 1.8}]
+    set dt [expr {$temp - 27}]
+    set span [expr {0.024 * exp(0.15 * $dv - 4e-4 * $dt + 0.02 * $dv * $dt)}]
+    dict create vdd $vdd temp $temp span $span
+}
+
+# Gap of a known model whose step follows the law of span_point
+proc stepped_point {vdd temp code} {
+    set point [gap_point $vdd $temp 0]
+    set dv [expr {$vdd - 1.8}]
+    set dt [expr {$temp - 27}]
+    set step [expr {7.8e-4 * exp(0.15 * $dv - 4e-4 * $dt + 0.02 * $dv * $dt)}]
+    dict set point code $code
+    dict set point gap [expr {[dict get $point gap] - $step * $code}]
+    return $point
+}
+
 set corners {{1.8 27} {1.71 -20} {1.71 105} {1.89 -20} {1.89 105}}
+set law {gap_per_code_per_v 0.15 gap_per_code_per_c -4e-4 gap_per_code_per_vc 0.02}
 
 # ----------------------------------------------------------------------------
 # Least squares
@@ -106,6 +125,79 @@ test fit-6 {a shift fit without its zero point fails} -body {
     lipod::model_fit_shift {{shift 0.01 period 3e-9} {shift 0.02 period 3.1e-9} {shift 0.03 period 3.2e-9}}
 } -returnCodes error -match glob -result {*zero shift*}
 
+# Trim step law
+
+test step-1 {the step law is found back from code-31 spans, every sign kept} -body {
+    set points {}
+    foreach corner $corners { lappend points [span_point {*}$corner] }
+    set fit [lipod::model_fit_step $points]
+    list [dict get $fit gap_per_code_per_v] [dict get $fit gap_per_code_per_c] \
+        [dict get $fit gap_per_code_per_vc] [expr {[dict get $fit residual_ppm] < 1e-3}] [dict get $fit points]
+} -match near -result {0.15 -4e-4 0.02 1 5}
+
+test step-2 {a span 20 ppm off shows in the residual} -body {
+    set points {}
+    foreach corner $corners { lappend points [span_point {*}$corner] }
+    set bent [lindex $points 2]
+    dict set bent span [expr {[dict get $bent span] + 20e-6}]
+    lset points 2 $bent
+    set residual [dict get [lipod::model_fit_step $points] residual_ppm]
+    expr {$residual > 2 && $residual < 20}
+} -result 1
+
+test step-3 {spans without the one at 1.8 V and 27 C fail} -body {
+    set points {}
+    foreach corner [lrange $corners 1 end] { lappend points [span_point {*}$corner] }
+    lipod::model_fit_step $points
+} -returnCodes error -match glob -result {*no span at 1.8 V and 27 C*}
+
+test step-4 {a garbled span fails} -body {
+    set points {}
+    foreach corner $corners { lappend points [span_point {*}$corner] }
+    lset points 3 [dict replace [lindex $points 3] span 0.02x]
+    lipod::model_fit_step $points
+} -returnCodes error -match glob -result {*span '0.02x' is not a number*}
+
+test step-5 {a point without its span fails} -body {
+    set points {}
+    foreach corner $corners { lappend points [span_point {*}$corner] }
+    lset points 1 [dict remove [lindex $points 1] span]
+    lipod::model_fit_step $points
+} -returnCodes error -match glob -result {*has no span*}
+
+test step-6 {a code-31 run that widens the gap fails} -body {
+    set points {}
+    foreach corner $corners { lappend points [span_point {*}$corner] }
+    lset points 4 [dict replace [lindex $points 4] span -0.001]
+    lipod::model_fit_step $points
+} -returnCodes error -match glob -result {*does not narrow the gap*}
+
+test step-7 {three ends cannot fix the law} -body {
+    set points {}
+    foreach corner [lrange $corners 0 2] { lappend points [span_point {*}$corner] }
+    lipod::model_fit_step $points
+} -returnCodes error -match glob -result {*cannot fit 3*}
+
+test fit-7 {the gap law is found back with codes away from 1.8 V and 27 C} -body {
+    set points {}
+    foreach corner $corners { lappend points [stepped_point {*}$corner 0] }
+    lappend points [stepped_point 1.71 105 12] [stepped_point 1.89 -20 14]
+    set fit [lipod::model_fit_gap $points $law]
+    list [dict get $fit gap_0] [dict get $fit gap_per_v] [dict get $fit gap_per_c] \
+        [dict get $fit gap_per_vc] [dict get $fit gap_per_code] [expr {[dict get $fit residual_ppm] < 1e-3}]
+} -match near -result {0.021 -0.01 -8e-6 2e-4 7.8e-4 1}
+
+test fit-8 {the same codes without the law leave a residual} -body {
+    set points {}
+    foreach corner $corners { lappend points [stepped_point {*}$corner 0] }
+    lappend points [stepped_point 1.71 105 12] [stepped_point 1.89 -20 14]
+    expr {[dict get [lipod::model_fit_gap $points] residual_ppm] > 1}
+} -result 1
+
+test fit-9 {a step law without its supply term fails} -body {
+    lipod::model_fit_gap [list [stepped_point 1.8 27 0]] {gap_per_code_per_c 0 gap_per_code_per_vc 0}
+} -returnCodes error -match glob -result {*step law has no gap_per_code_per_v*}
+
 # ----------------------------------------------------------------------------
 # Parameter file
 # ----------------------------------------------------------------------------
@@ -115,8 +207,8 @@ test params-1 {a written file reads back} -body {
     set path [file join [temporaryDirectory] model_params_copy.txt]
     lipod::model_params_write $path $params title
     set again [lipod::model_params_read $path]
-    list [dict get $again gap_0] [dict get $again ref_period_ns] [dict size $again]
-} -result {0.01 2.5 11}
+    list [dict get $again gap_0] [dict get $again ref_period_ns] [dict get $again gap_per_code_per_c] [dict size $again]
+} -result {0.01 2.5 -0.001 14}
 
 test params-2 {a missing parameter fails} -body {
     lipod::model_params_read [file join $cases model_params_missing.txt]
@@ -133,6 +225,10 @@ test params-4 {an unknown name fails} -body {
 test params-5 {a missing file fails} -body {
     lipod::model_params_read [file join $cases no_such_params.txt]
 } -returnCodes error -match glob -result {*no parameter file*}
+
+test params-6 {a file without the step law fails} -body {
+    lipod::model_params_read [file join $cases model_params_no_step.txt]
+} -returnCodes error -match glob -result {*has no gap_per_code_per_v*}
 
 # ----------------------------------------------------------------------------
 # Equations
@@ -151,6 +247,16 @@ test count-2 {supply and temperature terms carry their signs} -body {
 test count-5 {the supply-temperature term adds at 1.9 V and 37 C} -body {
     lipod::model_gap $known 1.9 37 0
 } -match near -result 0.012
+
+test count-6 {the step grows with supply, shrinks with heat and carries the cross term} -body {
+    list [lipod::model_gap $known 1.9 27 10] [lipod::model_gap $known 1.8 37 10] \
+        [lipod::model_gap $known 1.9 37 10] [lipod::model_gap $known 1.7 17 10]
+} -match near -result [list [expr {0.012 - 0.005 * exp(0.05)}] [expr {0.009 - 0.005 * exp(-0.01)}] \
+                           [expr {0.012 - 0.005 * exp(0.05)}] [expr {0.010 - 0.005 * exp(-0.03)}]]
+
+test ref-3 {the step acts on the reference frequency away from 1.8 V and 27 C} -body {
+    expr {[lipod::model_ref_hz $known 1.9 27 10] / [lipod::model_ref_hz $known 1.9 27 0]}
+} -match near -result [expr {(1.0 - 0.012) / (1.0 - 0.012 + 0.005 * exp(0.05))}]
 
 test count-3 {a 1 % longer stress period widens the gap} -body {
     lipod::model_gap $known 1.8 27 0 0.005
@@ -271,14 +377,15 @@ test icarus-1 {the model counts 100 at 400 MHz and N2 near 50 after 1 %} -constr
 
 test icarus-6 {supply, temperature and code move the model as the equations say} -constraints icarus -body {
     set found {}
-    foreach {vdd temp code} {1.9 37 0 1.8 27 10} {
+    foreach {vdd temp code} {1.9 37 0 1.8 27 10 1.7 17 10} {
         lassign [run_model [file join $cases model_params_good.txt] $vdd $temp $code] status output out
         regexp {f_ref_mhz = (\S+)} $output -> f_ref
         set n1 [dict get [lindex [lipod::model_sweep_read $out] 0] n1]
         lappend found $status [format %.3f $f_ref] [expr {abs($n1 - 1.0 / [lipod::model_gap $known $vdd $temp $code]) <= 1}]
     }
     set found
-} -result [list 0 [format %.3f [expr {400.0 * exp(0.07)}]] 1 0 [format %.3f [expr {400.0 * 0.99 / 0.995}]] 1]
+} -result [list 0 [format %.3f [expr {400.0 * exp(0.07)}]] 1 0 [format %.3f [expr {400.0 * 0.99 / 0.995}]] 1 \
+               0 [format %.3f [expr {400.0 * exp(-0.09) * 0.99 / (0.99 + 0.005 * exp(-0.03))}]] 1]
 
 test icarus-2 {a missing parameter stops the model} -constraints icarus -body {
     lassign [run_model [file join $cases model_params_missing.txt]] status output
@@ -293,6 +400,11 @@ test icarus-3 {a garbled line stops the model} -constraints icarus -body {
 test icarus-4 {an unknown name stops the model} -constraints icarus -body {
     lassign [run_model [file join $cases model_params_unknown.txt]] status output
     list $status [string match *names\ no\ parameter* $output]
+} -result {1 1}
+
+test icarus-7 {a file without the step law stops the model} -constraints icarus -body {
+    lassign [run_model [file join $cases model_params_no_step.txt]] status output
+    list $status [string match *lacks* $output]
 } -result {1 1}
 
 test icarus-5 {a missing file stops the model} -constraints icarus -body {

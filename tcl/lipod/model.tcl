@@ -3,7 +3,7 @@
 # ----------------------------------------------------------------------------
 
 namespace eval ::lipod {
-    namespace export least_squares model_fit_ref model_fit_gap model_fit_shift \
+    namespace export least_squares model_fit_ref model_fit_step model_fit_gap model_fit_shift \
         model_params_write model_params_read model_gap model_ref_hz model_count model_shift_for_drop \
         model_sweep_read model_sweep model_sweep_write
 
@@ -12,6 +12,7 @@ namespace eval ::lipod {
     variable model_names {
         ref_period_ns ref_period_per_v ref_period_per_c ref_period_per_vc
         gap_0 gap_per_v gap_per_c gap_per_vc gap_per_code
+        gap_per_code_per_v gap_per_code_per_c gap_per_code_per_vc
         shift_period_per_v shift_period_per_v2
     }
 }
@@ -171,19 +172,79 @@ proc ::lipod::model_fit_ref {points} {
 }
 
 # ----------------------------------------------------------------------------
+# Trim step
+# ----------------------------------------------------------------------------
+# The gap that one trim unit takes scales with supply and temperature as
+# exp(gap_per_code_per_v dv + gap_per_code_per_c dt + gap_per_code_per_vc dv dt),
+# which is 1 at 1.8 V and 27 C. It is fitted to the span g(0) - g(31) at each
+# condition against the span at 1.8 V and 27 C, which must be among the
+# points {vdd temp span}. Taking the span as a ratio leaves out the bend of
+# the code's line, which the full bank shows and the codes near the trimmed
+# one do not. The residual is the worst span error in ppm of the gap.
+
+proc ::lipod::_model_step_factor {law dv dt} {
+    foreach name {gap_per_code_per_v gap_per_code_per_c gap_per_code_per_vc} {
+        if {![dict exists $law $name]} {
+            error "lipod: the step law has no $name" {} {LIPOD FIT}
+        }
+    }
+    return [expr {exp([dict get $law gap_per_code_per_v] * $dv + [dict get $law gap_per_code_per_c] * $dt
+                      + [dict get $law gap_per_code_per_vc] * $dv * $dt)}]
+}
+
+proc ::lipod::model_fit_step {points} {
+    set centre {}
+    set offsets {}
+    set spans {}
+    foreach point $points {
+        lassign [_model_offsets $point] dv dt
+        set span [_model_field $point span]
+        if {$span <= 0} {
+            error "lipod: span $span does not narrow the gap" {} {LIPOD FIT}
+        }
+        if {$dv == 0.0 && $dt == 0.0} {
+            set centre $span
+        } else {
+            lappend offsets [list $dv $dt]
+            lappend spans $span
+        }
+    }
+    if {$centre eq {}} {
+        error "lipod: no span at 1.8 V and 27 C" {} {LIPOD FIT}
+    }
+    set rows {}
+    set values {}
+    foreach offset $offsets span $spans {
+        lassign $offset dv dt
+        lappend rows [list $dv $dt [expr {$dv * $dt}]]
+        lappend values [expr {log($span / $centre)}]
+    }
+    lassign [least_squares $rows $values] per_v per_c per_vc
+    set law [dict create gap_per_code_per_v $per_v gap_per_code_per_c $per_c gap_per_code_per_vc $per_vc]
+    set worst 0.0
+    foreach offset $offsets span $spans {
+        set fitted [expr {$centre * [_model_step_factor $law {*}$offset]}]
+        set worst [expr {max($worst, abs($span - $fitted) * 1e6)}]
+    }
+    return [dict merge $law [dict create residual_ppm $worst points [llength $points]]]
+}
+
+# ----------------------------------------------------------------------------
 # Ring gap
 # ----------------------------------------------------------------------------
-# g = gap_0 + gap_per_v dv + gap_per_c dt + gap_per_vc dv dt - gap_per_code c,
-# from points {vdd temp code gap}. The residual is the worst gap error in
-# ppm of the reference frequency (1 ppm is 0.01 counts at N = 100).
+# g = gap_0 + gap_per_v dv + gap_per_c dt + gap_per_vc dv dt
+#     - gap_per_code m c, from points {vdd temp code gap}, with m the step
+# factor of law (1 everywhere without one). The residual is the worst gap
+# error in ppm of the reference frequency (1 ppm is 0.01 counts at N = 100).
 
-proc ::lipod::model_fit_gap {points} {
+proc ::lipod::model_fit_gap {points {law {gap_per_code_per_v 0.0 gap_per_code_per_c 0.0 gap_per_code_per_vc 0.0}}} {
     set rows {}
     set values {}
     foreach point $points {
         lassign [_model_offsets $point] dv dt
         set code [_model_field $point code]
-        lappend rows [list 1.0 $dv $dt [expr {$dv * $dt}] [expr {-double($code)}]]
+        set factor [_model_step_factor $law $dv $dt]
+        lappend rows [list 1.0 $dv $dt [expr {$dv * $dt}] [expr {-double($code) * $factor}]]
         lappend values [_model_field $point gap]
     }
     set fit [least_squares $rows $values]
@@ -301,7 +362,7 @@ proc ::lipod::_model_zero_gap {params vdd temp code} {
     set dt [expr {$temp - $model_temp_nominal}]
     return [expr {[dict get $params gap_0] + [dict get $params gap_per_v] * $dv
                   + [dict get $params gap_per_c] * $dt + [dict get $params gap_per_vc] * $dv * $dt
-                  - [dict get $params gap_per_code] * $code}]
+                  - [dict get $params gap_per_code] * [_model_step_factor $params $dv $dt] * $code}]
 }
 
 proc ::lipod::model_gap {params vdd temp code {shift 0.0}} {
