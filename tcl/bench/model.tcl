@@ -80,21 +80,52 @@ age 0
 step_done shift
 
 # ----------------------------------------------------------------------------
-# Code 0 over supply and temperature
+# Supply and temperature
 # ----------------------------------------------------------------------------
+# Code 0 runs at every condition, code 31 at the four ends for the trim
+# step, and the trimmed code at the ends to hold the model to the range.
+# The corner's own point takes its trimmed run from the checked point, and
+# has no code-31 run should the trimmed code be 31, so that the checked run
+# is never fitted.
 
-set ref_points {}
-set gap_points {}
+proc corner_point {point_vdd point_temp} {
+    expr {abs($point_vdd - $::vdd) < 1e-6 && abs($point_temp - $::temp) < 1e-6}
+}
+
+set ref_points  {}
+set gap_points  {}
+set step_points [list [dict create vdd 1.8 temp 27 \
+    span [expr {[dict get $trim gaps 0] - [dict get $trim gaps 31]}]]]
+set ends {}
 foreach condition $conditions {
     lassign $condition point_vdd point_temp
     lipod::bench::conditions $point_vdd $point_temp
     lipod::bench::set_code 0 $point_vdd
     set run [lipod::bench::stage_count $stop $from $point_vdd]
+    set gap_zero [dict get $run gap]
     lappend ref_points [dict create vdd $point_vdd temp $point_temp period [dict get $run period_ref]]
-    lappend gap_points [dict create vdd $point_vdd temp $point_temp code 0 gap [dict get $run gap]]
+    lappend gap_points [dict create vdd $point_vdd temp $point_temp code 0 gap $gap_zero]
+    if {$point_vdd == 1.8 && $point_temp == 27} continue
+
+    if {$code == 31 && [corner_point $point_vdd $point_temp]} {
+        puts "model: code 31 at $point_vdd V and $point_temp C is the checked run and is not fitted"
+    } else {
+        lipod::bench::set_code 31 $point_vdd
+        set run [lipod::bench::stage_count $stop $from $point_vdd]
+        lappend step_points [dict create vdd $point_vdd temp $point_temp span [expr {$gap_zero - [dict get $run gap]}]]
+    }
+
+    if {[corner_point $point_vdd $point_temp]} {
+        set run $checked
+    } else {
+        lipod::bench::set_code $code $point_vdd
+        set run [lipod::bench::stage_count $stop $from $point_vdd]
+    }
+    lappend ends [dict create vdd $point_vdd temp $point_temp \
+        n_transistor [expr {[dict exists $run n] ? [dict get $run n] : {}}]]
 }
 lipod::bench::close_session
-step_done "code 0"
+step_done range
 
 # The codes that the trim search ran beside the ends give the code slope.
 # The trimmed code is left out, so the checked point is predicted at every
@@ -118,9 +149,10 @@ if {[llength $slope_codes] == 0} {
 # ----------------------------------------------------------------------------
 
 set ref_fit   [lipod::model_fit_ref $ref_points]
-set gap_fit   [lipod::model_fit_gap $gap_points]
+set step_fit  [lipod::model_fit_step $step_points]
+set gap_fit   [lipod::model_fit_gap $gap_points $step_fit]
 set shift_fit [lipod::model_fit_shift $shift_points]
-set params    [dict merge $ref_fit $gap_fit $shift_fit]
+set params    [dict merge $ref_fit $step_fit $gap_fit $shift_fit]
 set params_file [lipod::model_params_write [file join $dir lipod_model.params] $params \
     "lipod_model parameters from tcl/bench/model.tcl, corner [dict get $corner name], trim code $code"]
 
@@ -128,6 +160,9 @@ set channel [open [file join $dir lipod_model_points.csv] w]
 puts $channel "fit,vdd,temp,code,shift_v,value"
 foreach point $ref_points {
     puts $channel [format "ref_period_ns,%s,%s,0,0,%.9g" [dict get $point vdd] [dict get $point temp] [expr {[dict get $point period] * 1e9}]]
+}
+foreach point $step_points {
+    puts $channel [format "step_span,%s,%s,31,0,%.9g" [dict get $point vdd] [dict get $point temp] [dict get $point span]]
 }
 foreach point $gap_points {
     puts $channel [format "gap,%s,%s,%d,0,%.9g" [dict get $point vdd] [dict get $point temp] [dict get $point code] [dict get $point gap]]
@@ -138,12 +173,14 @@ foreach point $shift_points {
 close $channel
 
 puts [format "model: reference period from code 0 at %d supply and temperature points" [dict get $ref_fit points]]
+puts [format "model: trim step from the code-31 span at %d supply and temperature points" [dict get $step_fit points]]
 puts [format "model: gap from code 0 at those points and codes %s at 1.8 V and 27 C, not the checked code %d" \
     [join [lsort -integer $slope_codes] ", "] $code]
 puts [format "model: shift law from %d short runs at the corner, 0 to %g mV" \
     [dict get $shift_fit points] [expr {[lindex $shifts end] * 1e3}]]
 
 lipod::bench::figure fit_residual_ppm   [dict get $ref_fit residual_ppm]
+lipod::bench::figure step_residual_ppm  [dict get $step_fit residual_ppm]
 lipod::bench::figure gap_residual_ppm   [dict get $gap_fit residual_ppm]
 lipod::bench::figure shift_residual_ppm [dict get $shift_fit residual_ppm]
 
@@ -166,28 +203,51 @@ if {[catch {exec iverilog -g2012 -Wno-timescale -s lipod_model_sweep_tb -o $imag
     error "lipod: the model did not compile: $message" {} {LIPOD MODEL}
 }
 
-set shift_max [lipod::model_shift_for_drop $params 0.03]
-set raw [file join $dir lipod_model_sweep_raw.csv]
-file delete $raw
-set log [file join $dir lipod_model_sweep.log]
-if {[catch {exec vvp -n $image +params=$params_file +vdd=$vdd +temp=$temp +trim=$code \
-        +shift_max=$shift_max +points=$sweep_points +out=$raw > $log 2>@1} message]} {
-    error "lipod: the model run failed ($message), see $log" {} {LIPOD MODEL}
-}
-set channel [open $log r]
-set output [read $channel]
-close $channel
-if {![regexp {\$finish called} $output] || [regexp -nocase {fatal|error} $output]} {
-    error "lipod: the model run did not finish cleanly, see $log" {} {LIPOD MODEL}
+# Each model run's output is checked on its own, so that a fatal line of
+# one run is never hidden by the finish of another.
+
+proc model_run {point_vdd point_temp shift_max points raw log} {
+    file delete $raw
+    set status [catch {exec vvp -n $::image +params=$::params_file +vdd=$point_vdd +temp=$point_temp \
+        +trim=$::code +shift_max=$shift_max +points=$points +out=$raw 2>@1} output]
+    set channel [open $log a]
+    puts $channel $output
+    close $channel
+    if {$status} {
+        error "lipod: the model run at $point_vdd V and $point_temp C failed, see $log" {} {LIPOD MODEL}
+    }
+    if {![regexp {\$finish called} $output] || [regexp -nocase {fatal|error} $output]} {
+        error "lipod: the model run at $point_vdd V and $point_temp C did not finish cleanly, see $log" {} {LIPOD MODEL}
+    }
+    set rows [lipod::model_sweep_read $raw]
+    if {[llength $rows] != $points} {
+        error "lipod: the model run holds [llength $rows] points, $points expected" {} {LIPOD SWEEP}
+    }
+    return $rows
 }
 
-set rows [lipod::model_sweep_read $raw]
-if {[llength $rows] != $sweep_points} {
-    error "lipod: the sweep holds [llength $rows] points, $sweep_points expected" {} {LIPOD SWEEP}
-}
-step_done model
+set shift_max [lipod::model_shift_for_drop $params 0.03]
+set log [file join $dir lipod_model_sweep.log]
+file delete $log
+set rows [model_run $vdd $temp $shift_max $sweep_points [file join $dir lipod_model_sweep_raw.csv] $log]
 set sweep [lipod::model_sweep $rows {1.0 3.0}]
 lipod::model_sweep_write [file join $dir lipod_model_sweep.csv] [dict get $sweep rows]
+
+# Zero-shift counts at the ends, two measurements each as the sweep takes
+# them, of which the first is kept.
+
+set log [file join $dir lipod_model_range.log]
+file delete $log
+set range {}
+foreach end $ends {
+    set point_vdd  [dict get $end vdd]
+    set point_temp [dict get $end temp]
+    set end_rows [model_run $point_vdd $point_temp 0.0 2 [file join $dir lipod_model_range_raw.csv] $log]
+    dict set end n_model [dict get [lindex $end_rows 0] n1]
+    dict set end n_fit [lipod::model_count $params $point_vdd $point_temp $code]
+    lappend range $end
+}
+step_done model
 
 # ----------------------------------------------------------------------------
 # Figures
@@ -207,5 +267,39 @@ lipod::bench::figure shift_3pct_mv        [expr {$shift_max * 1e3}]
 lipod::bench::figure sweep_points         [llength $rows]
 lipod::bench::figure sweep_error_1pct_pts [dict get $sweep worst 1.0]
 lipod::bench::figure sweep_error_3pct_pts [dict get $sweep worst 3.0]
+
+# ----------------------------------------------------------------------------
+# Range
+# ----------------------------------------------------------------------------
+# The trimmed code at the four ends, model against transistors. An end at
+# which the transistors' reference is not the faster ring has no count and
+# fails the bench once every other end is printed.
+
+set channel [open [file join $dir lipod_model_range.csv] w]
+puts $channel "vdd,temp,code,n_transistor,n_model,n_fit"
+set range_error 0.0
+set range_fit_error 0.0
+set uncounted {}
+foreach end $range {
+    lassign [lmap key {vdd temp n_transistor n_model n_fit} {dict get $end $key}] \
+        point_vdd point_temp point_transistor point_model point_fit
+    puts $channel [format "%s,%s,%d,%s,%d,%.6f" $point_vdd $point_temp $code $point_transistor $point_model $point_fit]
+    if {$point_transistor eq {}} {
+        puts [format "model: at %s V and %s C the transistors give no count, the model %d (equations %.2f)" \
+            $point_vdd $point_temp $point_model $point_fit]
+        lappend uncounted "$point_vdd V and $point_temp C"
+        continue
+    }
+    puts [format "model: at %s V and %s C the transistors give N %.2f, the model %d (equations %.2f)" \
+        $point_vdd $point_temp $point_transistor $point_model $point_fit]
+    set range_error     [expr {max($range_error, abs($point_model - $point_transistor))}]
+    set range_fit_error [expr {max($range_fit_error, abs($point_fit - $point_transistor))}]
+}
+close $channel
+if {[llength $uncounted] > 0} {
+    error "lipod: the trimmed reference is not faster than the stress ring at [join $uncounted {, }]" {} {LIPOD RUN}
+}
+lipod::bench::figure n_range_error     $range_error
+lipod::bench::figure n_range_fit_error $range_fit_error
 
 lipod::bench::cpu_figure
