@@ -272,8 +272,10 @@ lipod::bench::figure sweep_error_3pct_pts [dict get $sweep worst 3.0]
 # Range
 # ----------------------------------------------------------------------------
 # The trimmed code at the four ends, model against transistors. An end at
-# which the transistors' reference is not the faster ring has no count and
-# fails the bench once every other end is printed.
+# which the transistors' reference is not the faster ring has no count. It
+# is named, counted in range_ends_uncounted, and leaves n_range_error
+# unprinted, without stopping the bench, because the figures above must
+# still judge a fit that the planted fault has bent that far.
 
 set channel [open [file join $dir lipod_model_range.csv] w]
 puts $channel "vdd,temp,code,n_transistor,n_model,n_fit"
@@ -296,10 +298,12 @@ foreach end $range {
     set range_fit_error [expr {max($range_fit_error, abs($point_fit - $point_transistor))}]
 }
 close $channel
+lipod::bench::figure range_ends_uncounted [llength $uncounted]
 if {[llength $uncounted] > 0} {
-    error "lipod: the trimmed reference is not faster than the stress ring at [join $uncounted {, }]" {} {LIPOD RUN}
+    puts "model: no range error, the trimmed reference is not faster than the stress ring at [join $uncounted {, }]"
+} else {
+    lipod::bench::figure n_range_error     $range_error
+    lipod::bench::figure n_range_fit_error $range_fit_error
 }
-lipod::bench::figure n_range_error     $range_error
-lipod::bench::figure n_range_fit_error $range_fit_error
 
 lipod::bench::cpu_figure
