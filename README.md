@@ -324,14 +324,17 @@ The real-number model (`model/`, `doc/model.rst`) is fitted at each corner
 by the `model` bench from transients of the extracted core, each judged
 over the trim search's 40 ns window: the trim search at 1.8 V and 27 C,
 code 0 at the four ends of the supply and temperature range and at 1.8 V
-and 27 C, and three threshold shifts (8, 16 and 24 mV), with the gap
-1 - f_stress/f_ref fitted as a quantity of its own. The trimmed code at
-the corner is the check point and is never fitted. The bench then
-runs the model with the count logic in Icarus: the zero-shift N at the
-corner against the transistors' N at the check point, and the full shift
-sweep to 3 % with N1 and N2 counted by the RTL and converted as firmware
-does. The logic bench (`tb/lipod_logic_tb.sv`, `make logic-bench`) drives
-the count logic through the model's rings and detector: known answers
+and 27 C, code 31 at the four ends for the trim step's law, and three
+threshold shifts (8, 16 and 24 mV), with the gap 1 - f_stress/f_ref fitted
+as a quantity of its own. The trimmed code at the corner is the check
+point and is never fitted. The bench then runs the model with the count
+logic in Icarus: the zero-shift N at the corner against the transistors'
+N at the check point, the full shift sweep to 3 % with N1 and N2 counted
+by the RTL and converted as firmware does, and the zero-shift N at the
+four ends against the transistors' trimmed runs there (`n_range_error`,
+at most 1.75 counts in the runs of `doc/model.rst`). The logic bench
+(`tb/lipod_logic_tb.sv`, `make logic-bench`) drives the count logic
+through the model's rings and detector: known answers
 over the shift sweep, measurements in a row, bounce on both beat edges,
 beat duties of 40 to 60 % down to the smallest N, overflow and meas
 falling mid-count. It prints every failed check and the figure
