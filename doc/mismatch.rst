@@ -7,9 +7,10 @@ Ring-to-ring mismatch
 The odometer reads the gap between its two rings, 1 - f_stress/f_ref, and
 trim can only slow the reference. Any mismatch between the rings moves the
 code-0 gap of a die, so its spread over the mismatch samples must stay
-inside the trim window on both sides (section 4). The spread is held to one
-sigma of at most 0.4 % in the code-0 gap (itself about 2.3 %) at every
-process corner.
+inside the trim window on both sides (section 4). The spread is budgeted
+at one sigma of at most 0.33 % in the code-0 gap (itself about 2.5 %) at
+every process corner, which keeps three sigma inside both sides of the
+window with the corners' own spread of the mean gap.
 
 In the kit's statistical models, the mismatch of nfet_01v8 and pfet_01v8 is
 a threshold shift drawn for each device and carried in the inner device's
@@ -111,7 +112,7 @@ MN0A, MN0B           W 4.4 L 0.40      two in series match one inverter nfet
 MP0A, MP0B           W 5.6 L 0.15      same pull-up as the inverters
 CM0 to CM6           5.2 x 5.2         57 fF, about two thirds of the node, sets the delay
 trim units           W 0.64 L 0.30     longest allowed unit, 3.1 % of range at ss when drawn
-skew MIM (xskew)     2.85 x 2.85       code-0 gap near 2.5 % when drawn
+skew MIM (xskew)     3.15 x 3.15       mean code-0 gap near 2.5 % when drawn
 output buffers       unchanged         below 0.02 % of the gap
 ==================== ================= =====================================================
 
@@ -123,9 +124,10 @@ scaling the measured power to that node at the same frequency gives about
 
 The trim units were later widened from W 0.42 um and the skew MIM grown
 from 2.55 um for the drawn core, whose wiring dilutes both
-(``doc/trim_step.rst``). The runs of sections 2, 4 and 5 were made with
-the earlier sizes on the schematic and were not repeated. The trim window
-of the extracted core is given in ``doc/trim_step.rst``, section 3.
+(``doc/trim_step.rst``), and the skew MIM again from 2.85 um for the
+interleaved core (``doc/failures/ring_skew_mim.rst``). The runs of
+section 2 were made with the earlier sizes on the schematic and were not
+repeated. Sections 4 and 5 give the extracted core at its final sizes.
 
 4. Trim window
 --------------
@@ -135,55 +137,77 @@ code-0 gap is below 1/110 (0.909 %) reads above 110 at code 0 and no code
 can mend it (a low-side miss). A sample whose gap at code 31, its code-0 gap
 less the trim range, stays above 1/90 (1.111 %) reads below 90 at every
 code (a high-side miss). The trim bench names either miss with its count.
-The skew MIM was chosen so that the ff low side and the ss high side sit
+The skew MIM is chosen so that the ff low side and the ss high side sit
 about equally far from the mean in units of sigma.
 
-The trim window at each process corner is given in the following table,
-from the trim-step runs of ``doc/trim_step.rst`` (range) and the 30-sample
-runs of section 5 (mean and sigma, ss and ff), with tt from its 10 samples.
+The trim window of the extracted core at ss and ff is given in the
+following table, from the 30-sample runs of section 5 (mean code-0 gap,
+sigma and mean range).
 
 ======= ============ =========== ========= ===================== ======================
 Process Mean code-0  Sigma (%)   Range (%) Low side, sigmas      High side, sigmas
         gap (%)                            (gap - 0.909) / sigma (range + 1.111 - gap)
                                                                  / sigma
 ======= ============ =========== ========= ===================== ======================
-tt      2.42         0.303       2.94      5.0                   5.4
-ss      2.52         0.360       2.67      4.5                   3.5
-ff      2.15         0.322       3.22      3.8                   6.8
+ss      2.730        0.366       3.178     5.0                   4.3
+ff      2.224        0.318       3.616     4.1                   7.9
 ======= ============ =========== ========= ===================== ======================
 
-The ss high side at 3.5 sigma and the ff low side at 3.8 sigma are the
-nearest. With the sensitivity estimates of section 2 (0.335 % at ss,
-0.309 % at ff) they are 3.8 and 4.0 sigma.
+The nearest sides are the ss high side at 4.3 sigma and the ff low side at
+4.1 sigma. With the 2.85 um skew MIM the same draws gave a mean gap of
+1.812 % at ff, and the ff low side stood at 2.9 sigma.
+
+One sigma of the code-0 gap is 0.366 % at ss and 0.318 % at ff over these
+30 samples. At ss it is above the 0.33 % budgeted for the trim window
+(0.336 % over 30 samples of the mirrored drawing). The budget is not met
+at ss, and the resizing of section 3 was not repeated for it. A sigma
+taken from 30 samples carries about 13 % of its own spread, and both
+sides of the window still hold more than four sigma at the nearest
+corners.
 
 5. Results
 ----------
 
-Every figure below comes from the schematic with estimated wire loads,
-from ``signoff sim signoff/lipod.toml BENCH --corner C --schematic`` on
-2026-12-24. The 30-sample runs were made once, outside CI
-(``--samples 30``), and the first 10 samples of each are the CI samples.
+The extracted core at its final sizes was run with ``signoff sim
+signoff/lipod.toml trim --corner ss --samples 30`` and the same at ff on
+commit 5d91c1d (2026-12-25), once and outside CI, with the detector from
+its schematic. The first 10 samples of each are the CI samples. Each
+search ran codes 0 and 31, the predicted code and the one below, and five
+of the ss and four of the ff searches needed a fifth run.
 
-The trim results are listed in the following table.
+The trim results of the extracted core are listed in the following table.
 
 ======= ======= ============= ================== ===================== ===========
 Process Samples Codes         Code-0 gap (%),    N1 (counts)           Misses
                               mean and sigma
 ======= ======= ============= ================== ===================== ===========
-tt      10      10 to 22      2.42, 0.303        90.28 to 98.48        none
-ss      10      13 to 28      2.62, 0.323        90.61 to 96.77        none
-ff      10      7 to 18       2.23, 0.279        90.75 to 98.31        none
+ss      30      10 to 25      2.730, 0.366       90.22 to 98.52        none
+ff      30      5 to 16       2.224, 0.318       90.02 to 100.51       none
+======= ======= ============= ================== ===================== ===========
+
+The worst N1 is 90.02 counts (ff sample 17, code 12), 0.02 counts inside
+the row, because the search keeps the first code that reaches 90. The
+extremes of the code-0 gap were 1.63 % (ff sample 18, N 61.2 at code 0,
+trimmed at code 5) and 3.57 % (ss sample 20, trimmed at code 25). The
+range was 3.139 to 3.238 % at ss (0.101 to 0.104 % a code) and 3.578 to
+3.671 % at ff (0.115 to 0.118 % a code). The searches took 2045 CPU
+seconds at ss and 2213 at ff, 68 and 74 s a sample on average.
+
+The earlier 30-sample runs on the schematic with estimated wire loads,
+before the trim units and skew MIM were resized for the drawn core
+(``signoff sim signoff/lipod.toml trim --corner C --schematic --samples
+30``, 2026-12-24, 40 ns windows), are listed in the following table.
+
+======= ======= ============= ================== ===================== ===========
+Process Samples Codes         Code-0 gap (%),    N1 (counts)           Misses
+                              mean and sigma
+======= ======= ============= ================== ===================== ===========
 ss      30      8 to 28       2.52, 0.360        90.49 to 97.22        none
 ff      30      3 to 18       2.15, 0.322        90.07 to 98.59        none
 ======= ======= ============= ================== ===================== ===========
 
-The worst N1 of the 30-sample runs is 90.07 counts (ff sample 27, code 14),
-0.07 counts inside the row, because the search keeps the first code that
-reaches 90. The extremes of the code-0 gap were 1.42 % (ff sample 21,
-N 70.3 at code 0) and 3.35 % (ss sample 8, code 28).
-
-The other rows held at the schematic level after resizing are listed in
-the following table.
+The other rows held at the schematic level after the first resizing are
+listed in the following table.
 
 ================ ====================================== ===================
 Row              Figure                                 Limit

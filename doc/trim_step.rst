@@ -10,7 +10,7 @@ channels sit on tap and their gates are driven from the trim bits through two
 inverters on the ring's own rail, so the switched charge follows the ring's
 supply and the step is a nearly fixed share of the period. Code 0 is the
 fastest reference. The stress ring carries the same bank held at code 0 and
-the skew MIM (2.85 x 2.85 um, 18 fF) on its tap node.
+the skew MIM (3.15 x 3.15 um, 22 fF) on its tap node.
 
 The range must cover the code-0 gap of every mismatch sample, on both sides
 of the trim window (``doc/mismatch.rst``, section 4). The specification asks
@@ -24,9 +24,10 @@ wiring of the drawn core dilutes each unit's share of the node
 
 The skew MIM sets the code-0 gap, which is 1/N at code 0. It is sized so
 that the mean code-0 gap lies near 2.5 % with the three corners on either
-side of it. A 5.2 um MIM of the ring adds about 57 fF and the 2.85 um skew
-MIM about 18 fF, both from the kit's area capacitance on sides widened by
-0.15 um.
+side of it. A 5.2 um MIM of the ring adds about 57 fF and the 3.15 um skew
+MIM about 22 fF, both from the kit's area capacitance on sides widened by
+0.15 um. Sections 2 to 5 were run with a 2.85 um skew MIM (18 fF), first
+on the mirrored drawing.
 
 The gate drivers are those of the W 0.42 um units (a pfet of 0.42 um a
 unit). At code 31 on the extracted core at tt, in a design-time run
@@ -122,6 +123,13 @@ The nearest sides are the ss high side at 4.7 sigma and the ff low side at
 4.8 sigma. All 30 samples of the trim run of section 2 (10 a corner)
 reached 90.41 to 100.82 counts (codes 6 to 21), with no miss.
 
+These runs were made on the mirrored drawing. On the interleaved core the
+extra wiring of each column dilutes the skew MIM further, and 30 samples
+at ss and ff with the 2.85 um skew MIM gave a mean code-0 gap of 2.267 %
+(ss) and 1.812 % (ff), with the ff low side at 2.9 sigma. The skew MIM
+was grown to 3.15 um, which gives 2.730 % (ss) and 2.224 % (ff) with both
+near sides above four sigma (``doc/mismatch.rst``, sections 4 and 5).
+
 4. Drift over supply and temperature
 ------------------------------------
 
@@ -172,8 +180,10 @@ ref_slowest            219.4 MHz (ss, 1.71 V, 105 C, code 31), 237.1 MHz ``signo
 counter_clock          24.0 % (ss, 1.89 V, -20 C), against at least 0 %  same run
 counter_clock_passives 4.91 % (ss, 1.89 V, -20 C), against at least 0 %  same run
 power                  1.593 mW (tt, code 13), against at most 2 mW      ``signoff sim signoff/lipod.toml power --corner tt -j 1``
-zero_shift             ZERO_SHIFT                                        ``signoff sim signoff/lipod.toml zero_shift -j 3``
 ====================== ================================================= ==========================
+
+No zero-shift figure was recorded from these runs. The README gives that
+row from the CI run.
 
 The floor of ref_slowest was 224.3 MHz with the W 0.42 um units (CI run
 721a762). About 1 fF of shield on every ring node, about 1 % of the

@@ -16,3 +16,12 @@ Shown by the first tt run of bench/blk_ring.sp (1.8 V, 27 C).
 After the mismatch resizing (57 fF ring MIMs, trim units at L 0.30 um) the
 skew MIM is 15 fF (W = L = 2.55 um), which centres the code-0 gap at 2.14 %
 (ff) to 2.51 % (ss) inside the smaller trim range (``doc/mismatch.rst``).
+
+On the interleaved core each ring node carries 14 to 36 fF of wiring, and
+the 2.85 um skew MIM (18 fF) sized on the mirrored drawing gave a mean
+code-0 gap of 2.267 % at ss and 1.812 % at ff over 30 mismatch samples
+(``signoff sim signoff/lipod.toml trim --corner C --samples 30``,
+2026-12-25). The ff low side of the trim window then stood at 2.9 sigma.
+The skew MIM is now 3.15 x 3.15 um (22 fF), which moves the mean gap to
+2.730 % (ss) and 2.224 % (ff) over the same runs and puts both near sides
+of the window above four sigma (``doc/mismatch.rst``).
