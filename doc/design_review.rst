@@ -8,10 +8,8 @@ the bench, test or run that covers it. Cases R13 to R15 came from a second
 reading of the plan after the first circuits were built, R16 to R20 from a
 review of the first cut, R21 to R24 from a review of the revised plan,
 R25 and R26 from the logic's flow and its bench around the model, R27 to
-R29 and R32 from a review of the drawn core, and R33 to R36 from a review
-of the plan for the interleaved pair. R30 and R31 belong to the drawn
-detector and the model over the whole range, which are not built yet
-(``signoff/pending``).
+R29 to R32 from a review of the drawn core, and R33 to R36 from a review
+of the plan for the interleaved pair.
 
 1. Findings
 -----------
@@ -274,6 +272,29 @@ The findings are listed in the following table.
        at one run.
      - README, section 6 (clean-clone wall time and each bench's CPU
        seconds)
+   * - R30
+     - The model held the trim code's step at its 1.8 V, 27 C value, so its
+       zero-shift N was 4.5 counts off the transistors at ss, 1.71 V,
+       105 C, beyond the 4 counts of the model row, although firmware
+       trims once and measures anywhere in the range.
+     - low
+     - The step is fitted against supply and temperature from code-31 runs
+       at the four ends of the range, and the model bench runs the
+       trimmed code there as well.
+     - row ``model_agreement_range`` (model bench, every corner);
+       ``doc/model.rst``, section 7
+   * - R31
+     - The detector was still a schematic with estimated wire loads (the
+       ring's estimates were 2 fF where extraction gives 13 to 23 fF), and
+       its clock-to-output delays set the flow's input delays.
+     - low
+     - The detector is drawn (``layout/lipod_beat.tcl``) and every bench
+       simulates it extracted. The detector deck behind the flow's input
+       delays was rerun on the extracted netlist, which took them from
+       0.22 to 0.86 ns to 0.37 to 1.20 ns at ss.
+     - ``signoff/lipod_beat.toml`` (DRC, LVS, row ``clock_to_output``);
+       rows ``logic_setup`` and ``logic_hold``; every transistor row of
+       ``signoff/lipod.toml`` on both extracted blocks
    * - R32
      - The README put its results table fifth, and ``make odometer`` built
        the count logic through the whole stock flow before its first
@@ -319,6 +340,7 @@ The findings are listed in the following table.
        gap sat at 1.89 % (ff) to 2.28 % (ss).
      - medium
      - Trim units and skew MIM resized for 0.1 % a code at tt and a code-0
-       gap near 2.5 %.
+       gap near 2.5 % (3.15 um skew MIM on the interleaved core, mean gap
+       2.22 % at ff to 2.73 % at ss over 30 samples).
      - trim bench figures ``step_pct`` and ``range_pct``; row ``trim``;
        the 30-sample runs in ``doc/mismatch.rst``
