@@ -61,7 +61,7 @@ lipod_header PMOS headers from vdd and from vstress onto the ring rail,
              break-before-make, off gates and n-wells on the higher rail,
              nfet clamp that grounds the rail of a stopped ring
 lipod_core   both rings and headers, the trim bank on the reference, a
-             2.85 x 2.85 um skew MIM and a dummy bank at code 0 on the
+             3.15 x 3.15 um skew MIM and a dummy bank at code 0 on the
              stress ring, drawn as one cell
 lipod_beat   TSPC sampler clocked by the stress ring, three more TSPC
              stages, beat level from the third, edge pulse from the second
@@ -227,11 +227,9 @@ whole sign-off run of the odometer (``signoff run signoff/lipod.toml``),
 which the first sentence of each table names. The source column says what
 was simulated:
 
-* extracted core, schematic detector: the whole circuit in ngspice, with
-  the core as the extracted netlist of its layout (capacitance only), the
-  detector as its schematic with estimated wire loads, and the count logic
-  in d_cosim. signoff's own table calls these figures "on the schematic",
-  because the detector in the same netlist is a schematic.
+* extracted: the whole circuit in ngspice, with the core and the detector
+  as the extracted netlists of their layouts (capacitance only), and the
+  count logic in d_cosim.
 * model: the real-number model around the same RTL (section 9).
 * RTL: the count logic alone in Icarus.
 * flow: the routed count logic timed in OpenSTA (section 7).
@@ -383,10 +381,11 @@ Setup, hold and minimum-pulse-width slack are all reported.
 
 The detector moves beat and edge just after a rising reference edge, so the
 first synchroniser stage samples on the falling edge and that path has half
-a period. The constraints place the detector's outputs 0.22 to 0.86 ns (ss)
-and 0.15 to 0.59 ns (ff) after the rising edge at the clk_ref pin. These
-delays come from the detector's schematic at every supply and temperature
-end (the deck behind ``make flow-detector``, run outside CI). The detector
+a period. The constraints place the detector's outputs 0.37 to 1.20 ns (ss)
+and 0.24 to 0.79 ns (ff) after the rising edge at the clk_ref pin. These
+delays come from the drawn detector's extracted netlist at every supply
+and temperature end (the deck behind ``make flow-detector``, run outside
+CI). The detector
 is clocked ahead of the clock tree, so the tree's delay counts against
 setup into the falling-edge stage and for its hold. rst_n and meas reach
 reset pins only and are bounded to one period with no hold check. n, done
@@ -401,33 +400,46 @@ way.
 ------------------
 
 The core is drawn by one Magic script (layout/lipod_core.tcl) from the
-kit's own device generators. In the GDS of the CI run of 2026-12-24 it
-measures 118.5 x 276.8 um (32,801 um2). The layout is shown in the figure
-below.
+kit's own device generators. It measures 148.8 x 320.9 um (47,745 um2).
+The layout is shown in the figure below.
 
 .. figure:: lipod_core_layout.png
 
    Drawn core, rendered from its GDS by ``make plot``.
 
-The two rings are one ring cell placed twice, mirrored about a shared vss
-rail, so reference stage k sits directly across from stress stage k and a
-gradient across the core moves both rings alike. Each ring node runs on its
-own met2 track between met1 and met2 shields tied to vss at both ends. Each
-node's MIM sits over the stage that drives it, with the bottom plates on one
-met3 plate tied to vss. The trim bank and the stress ring's dummy bank are
-one cell placed mirrored beside the two taps, and the skew MIM sits at the
-stress tap. The two headers are one cell placed mirrored, each with its
-clamp, and feed their rings through 3 um rails.
+The two rings are interleaved stage by stage in one row, in the
+common-centroid order R0 S0 S1 R1 R2 S2 S3 R3 R4 S4 S5 R5 R6 S6, followed
+by the four output buffers. Every column joins its pfet and nfet inside
+itself and takes its lines to its own ring's channel, the reference
+channel above the pfet row and the stress channel below the nfet row,
+where each node runs on its own track between grounded shields. A grounded
+fence stands on every column boundary, every column has its own n-well
+tied to its ring's rail, and each node's MIM sits over its own stage with
+the bottom plates on one met3 plate tied to vss. The trim bank and the
+stress ring's dummy bank mirror each other at the two taps, and the skew
+MIM sits at the stress tap. The two headers are one cell placed mirrored,
+each with its clamp.
 
-The core alone is held by its own configuration, signoff/lipod_core.toml:
-DRC in KLayout and in Magic, LVS against a flat schematic built from the
-leaf netlists, and the reference ring's floor at code 31 on the extracted
-core. In the CI run of 2026-12-24 DRC was clean in both tools and LVS
-matched with 455 devices. Extraction gives 11 to 15 fF of wiring on each
-ring node against the 2 fF estimated in the schematic, in the same run. The
-rings therefore run slower than the schematic, while the counts hardly move
-because both rings carry the same wiring (`What the layout costs
-<extraction.rst>`_).
+The beat detector is drawn by its own script (layout/lipod_beat.tcl) as
+one row of slots, each a pfet over an nfet: the three TSPC stages, the
+beat buffer, the fourth stage, the edge gate and the meas buffer. d and
+clk enter on the west edge on met3 and run the same length to the
+sampler's first slot. It measures 65.4 x 9.4 um (615 um2).
+
+.. figure:: lipod_beat_layout.png
+
+   Drawn beat detector, rendered from its GDS by ``make plot``.
+
+Each drawn block is held by its own configuration of the sign-off, with
+DRC in KLayout and in Magic and LVS against a flat schematic built from
+the leaf netlists without estimated wire loads. signoff/lipod_core.toml
+adds the reference ring's floor at code 31, the pulling of the rings at
+code 0 and the extracted capacitance between the two rings, and
+signoff/lipod_beat.toml the detector's clock-to-output delay at ss.
+Extraction gives 14 to 36 fF of wiring on each ring node and 18 fF on the
+detector's clk line, so the rings run slower than their schematic, while
+the counts hardly move because both rings carry the same wiring (`What
+the layout costs <extraction.rst>`_).
 
 The count logic is placed and routed apart, and its area is given in the
 routing table of section 7.
@@ -441,10 +453,13 @@ against supply and temperature, the ring gap 1 - f_stress/f_ref against
 supply, temperature and trim code, and the stress period against the
 threshold shift. The model bench fits these at each corner from runs of the
 extracted core: code 0 at 1.8 V and 27 C and at the four supply and
-temperature ends, the trim search's own codes, and short runs at threshold
-shifts up to 24 mV. It fits f_ref and the gap directly rather than N,
+temperature ends, the trim search's own codes, code 31 at the four ends
+for the trim step's drift, and short runs at threshold shifts up to
+24 mV. It fits f_ref and the gap directly rather than N,
 because N multiplies any error of the gap by N squared. The model's N is
-held to the transistors' within 4 counts at every corner, and its sweep
+held to the transistors' within 4 counts at every corner, at the corner's
+own supply and temperature and at the trimmed code at the four ends of
+the range, and its sweep
 from zero to a 3 % drop of the stress frequency takes each point as
 firmware does, as N1 and then N2 without a reset, and converts them. The
 equations are given in `Real-number model <model.rst>`_.
@@ -475,11 +490,6 @@ the following table.
        schematic, came under one count near N = 90 but not at N = 110, and
        broke the counter_clock row at ss. Meeting it at N = 110 would take
        about 2.3 times the ring power, beyond the power row.
-   * - model slope away from the trim point
-     - The model holds the trim code's slope at its 1.8 V and 27 C value.
-       Outside CI this cost up to 4.5 counts at 1.71 V and 105 C (ss), a
-       condition at which no model row is set (`Real-number model
-       <model.rst>`_, section 7).
 
 The array of stress rings that share one reference and one counter is
 later work, and is neither a row nor a pending item.

@@ -39,7 +39,7 @@ The blocks are placed in the files listed in the following table.
 | lipod_trim   | xschem leaf  | `xschem/lipod_trim.sch`       | 5-bit binary bank of 31 switched nfet_01v8 units (W 0.64 L 0.30 um) on `tap` |
 | lipod_header | xschem leaf  | `xschem/lipod_header.sch`     | vdd and vstress PMOS headers, break-before-make, max-rail selector, rail clamp |
 | lipod_beat   | xschem leaf, drawn | `xschem/lipod_beat.sch`, `layout/lipod_beat.tcl` | TSPC sampler, three more TSPC stages, beat from the third, edge pulse from the second and fourth, reset while meas is low |
-| lipod_core   | SPICE, drawn | `spice/lipod_core.spice`, `layout/lipod_core.tcl` | both rings and headers, trim bank, 18 fF skew MIM and dummy bank on the stress ring |
+| lipod_core   | SPICE, drawn | `spice/lipod_core.spice`, `layout/lipod_core.tcl` | both rings and headers, trim bank, 22 fF skew MIM and dummy bank on the stress ring |
 | lipod_top    | SPICE        | `spice/lipod_top.spice`       | core, detector, dummy clock load |
 | lipod_count  | SystemVerilog| `rtl/lipod_count.sv`          | run reset, beat synchroniser, 3- and 8-cycle windows as shift rows, counter in two halves with a registered carry, latch a cycle after the closing edge, done, ovf |
 | lipod_model  | SystemVerilog, real | `model/lipod_model.sv`, `model/lipod_ring_model.sv`, `model/lipod_beat_model.sv` | real-number rings and detector around `rtl/lipod_count.sv`, fitted per corner (`doc/model.rst`) |
