@@ -172,8 +172,8 @@ own message.
 The core is drawn by one Magic script, `layout/lipod_core.tcl`, which `make
 layout` runs in batch with the kit's magicrc. Devices come from the kit's
 own generators, and the script places them from small tables and draws
-every wire. The GDS is build output. The core measures 148.8 x 320.4 um,
-47,680 um2.
+every wire. The GDS is build output. The core measures 148.8 x 320.9 um,
+47,745 um2.
 
 ![Drawn core](doc/lipod_core_layout.png)
 
@@ -195,9 +195,9 @@ cell placed mirrored, each with its clamp.
 No capacitance is extracted between switching nets of the two rings, where
 the mirrored drawing before it held 0.55 fF between the two taps
 (`doc/coupling.rst`), and a threshold gradient of 1 mV per 100 um moves the
-trimmed N1 by 0.16 counts along the row and under 0.002 counts across it,
+trimmed N1 by 0.157 counts along the row and 0.002 counts across it,
 against 3.0 counts across the axis of the mirrored drawing
-(`doc/gradient.rst`).
+(`doc/gradient.rst`, `make gradient` on commit 5d91c1d).
 
 The beat detector is drawn by `layout/lipod_beat.tcl` in the same way, as
 one row of slots, each a pfet over an nfet with their gate contacts facing
@@ -208,10 +208,14 @@ vdd rail. d and clk enter on the west edge on met3 and run the same length
 to the sampler's first slot, meas enters on the east edge and beat and edge
 leave by the north edge above their drivers. The cell measures 65.4 x 9.4 um,
 615 um2. `signoff/lipod_beat.toml` holds its DRC in KLayout and Magic, LVS
-(72 devices) and its clock-to-beat delay at ss, which is open at 582 ps
-against the 490 ps that the count logic's input delay covers
-(`doc/failures/beat_layout_delay.rst`). The benches of `signoff/lipod.toml`
-still simulate the detector from its schematic.
+(72 devices against the flat schematic that `make lvs` builds) and its
+clock-to-output delay at ss, held to the 0.83 ns that the count logic's
+input delay covers. Extraction puts 18 fF on its clk line and 2 to 10 fF
+on its stage nodes, so the drawn detector takes 725 ps from clk to edge at
+ss where its schematic took 413 ps, and the flow's input delays were
+rerun on its extracted netlist (`doc/failures/beat_layout_delay.rst`).
+Every bench of `signoff/lipod.toml` simulates both drawn blocks
+extracted.
 
 ![Drawn beat detector](doc/lipod_beat_layout.png)
 
@@ -240,27 +244,25 @@ Two commands do all the set-up and the work:
     make odometer    # trim, N1, a 1 % threshold step on the stress ring, N2, and df/f at tt
     make test        # builds from source, runs every test and the whole sign-off
 
-`make odometer` prints each step as it is reached, on the extracted core:
+`make odometer` prints each step as it is reached, on the extracted core
+and detector:
 
     $ make odometer
-      trim code                                          10
-      N1                                                 99
-      aging step on the stress ring (mV of threshold)    5.95948
-      N2                                                 50
-      stress frequency shift from the ring periods (%)   -0.986574
-      df/f from N1 and N2 (%)                            -1
+      trim code                                          14
+      N1                                                 92
+      aging step on the stress ring (mV of threshold)    5.99092
+      N2                                                 49
+      stress frequency shift from the ring periods (%)   -0.991387
+      df/f from N1 and N2 (%)                            -0.964342
 
-    shift tt shift_pct=1.0: aged_nfets=12, aged_pfets=12, aged_w_um=75.32, trim_code=10, n1=99, ...
-    row resolution, met on the schematic: 49 counts (at least 4) at tt shift_pct=1.0
+    shift tt shift_pct=1.0: aged_nfets=12, aged_pfets=12, aged_w_um=75.32, trim_code=14, n1=92, ...
+    row resolution, met: 43 counts (at least 4) at tt shift_pct=1.0
     ...
 
-This output is that of `make odometer` in a clean clone of commit d4ee3a5
-with an empty HOME, on the interleaved core, which took 2069 s of wall
-time (1168 CPU seconds in the shift bench) on a machine shared with other
-simulations. Each step line appears as the step ends, the first after a
-few minutes. signoff's summary line says "on the schematic" because the
-beat detector is simulated from its schematic. The core is the extracted
-one.
+This output is that of `make odometer` in a clean clone of commit de0156f
+with an empty HOME, which took 399 s of wall time (355 CPU seconds in the
+shift bench) on a machine shared with two other sign-off runs. Each step
+line appears as the step ends, the first after about four minutes.
 
 `make test` is what `.ci/run` calls. It builds the leaf netlists with
 xschem, the d_cosim library with Verilator, the GDS of the core and the detector
