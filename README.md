@@ -316,9 +316,8 @@ after them is not measured.
 
 The benches are Tcl command benches that run the whole circuit, as
 transistors with the count logic in d_cosim, in one ngspice session per
-corner and sample (`tcl/bench/`). The core is simulated as its extracted
-netlist (capacitance only) and the beat detector as its schematic with
-estimated wire loads. One session keeps its mismatch sample across the trim
+corner and sample (`tcl/bench/`). The core and the beat detector are
+simulated as their extracted netlists (capacitance only). One session keeps its mismatch sample across the trim
 search, because trim bits are bench sources changed with `alter`.
 
 Aging is a threshold shift added to the kit's own `delvto` of every device of
