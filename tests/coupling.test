@@ -62,4 +62,18 @@ test pairs-7 {a netlist without capacitors fails} -body {
     lipod::ring_coupling ".subckt x a b\n.ends x"
 } -returnCodes error -match glob -result {*no capacitor*}
 
+test nets-1 {every switching net of both rings, twelve a ring} -body {
+    set nets [lipod::switching_nets]
+    list [llength $nets] [llength [lsearch -all -glob $nets *ref*]] [lsearch $nets xring_ref_ring3] \
+        [lmap net $nets { lipod::switching_net $net }]
+} -result [list 24 12 -1 [lrepeat 24 1]]
+
+test nets-2 {a netlist whose ring nets are renamed fails} -body {
+    lipod::ring_coupling [string map {xring_ ring_ tap_ref tapref tap_str tapstr} $netlist]
+} -returnCodes error -match glob -result {*has no net xring_ref_ring0, *tap_ref, *tap_str}
+
+test nets-3 {one missing net is named} -body {
+    lipod::ring_coupling [regsub -all -line {^Cn\d+ str_b vss 1f$} $netlist {}]
+} -returnCodes error -result {lipod: the netlist has no net str_b}
+
 cleanupTests

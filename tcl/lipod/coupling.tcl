@@ -3,7 +3,7 @@
 # ----------------------------------------------------------------------------
 
 namespace eval ::lipod {
-    namespace export net_ring switching_net ring_coupling
+    namespace export net_ring switching_net switching_nets ring_coupling
 }
 
 # ----------------------------------------------------------------------------
@@ -33,20 +33,40 @@ proc ::lipod::switching_net {net} {
         || [regexp {^(ref|str)_[ab]$} $net]}]
 }
 
+# Every switching net of both rings in the extracted core. Stage 3's output
+# is the tap, so no ring3 net exists.
+proc ::lipod::switching_nets {} {
+    set nets {}
+    foreach ring {ref str} {
+        foreach node {ring0 ring1 ring2 ring4 ring5 ring6 nand_stack buffer_a buffer_b} {
+            lappend nets xring_${ring}_$node
+        }
+        lappend nets tap_$ring ${ring}_a ${ring}_b
+    }
+    return $nets
+}
+
 # ----------------------------------------------------------------------------
 # Coupling list
 # ----------------------------------------------------------------------------
 # Reads the capacitors of an extracted netlist and returns every capacitor
 # between a net of one ring and a net of the other, largest first, as
 # dicts {name a b farad switching}, where switching is 1 when both nets
-# switch. Values are plain numbers or carry a SPICE scale suffix.
+# switch. Values are plain numbers or carry a SPICE scale suffix. A netlist
+# that lacks any switching net of either ring fails, because a renamed net
+# would otherwise drop its capacitors from the sum.
 
 proc ::lipod::ring_coupling {text} {
     set scale {f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3}
     set found {}
     set capacitors 0
+    set nets [dict create]
     foreach line [split $text \n] {
         set line [string trim $line]
+        if {[regexp {^[*.+]} $line]} continue
+        foreach word [lrange [regexp -all -inline {\S+} $line] 1 end] {
+            dict set nets [string tolower $word] 1
+        }
         if {![regexp -nocase {^c} $line]} continue
         set fields [regexp -all -inline {\S+} $line]
         if {[llength $fields] < 4} {
@@ -70,6 +90,13 @@ proc ::lipod::ring_coupling {text} {
     }
     if {$capacitors == 0} {
         error "lipod: the netlist holds no capacitor" {} {LIPOD NETLIST}
+    }
+    set missing {}
+    foreach net [switching_nets] {
+        if {![dict exists $nets $net]} { lappend missing $net }
+    }
+    if {[llength $missing] > 0} {
+        error "lipod: the netlist has no net [join $missing {, }]" {} {LIPOD NETLIST}
     }
     return [lsort -decreasing -command {apply {{x y} {
         set difference [expr {[dict get $x farad] - [dict get $y farad]}]

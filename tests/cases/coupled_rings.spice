@@ -9,4 +9,29 @@ Cw4 xring_ref_ring1 xring_ref_ring2 3e-15
 Cw5 vring_ref vstress 2.8e-14
 Cw6 xring_str_nand_stack vss 1e-15
 Cw7 vring_ref xring_str_ring0 5e-19
+* every switching net of both rings, each to vss
+Cn0 xring_ref_ring0 vss 1f
+Cn1 xring_ref_ring1 vss 1f
+Cn2 xring_ref_ring2 vss 1f
+Cn3 xring_ref_ring4 vss 1f
+Cn4 xring_ref_ring5 vss 1f
+Cn5 xring_ref_ring6 vss 1f
+Cn6 xring_ref_nand_stack vss 1f
+Cn7 xring_ref_buffer_a vss 1f
+Cn8 xring_ref_buffer_b vss 1f
+Cn9 tap_ref vss 1f
+Cn10 ref_a vss 1f
+Cn11 ref_b vss 1f
+Cn12 xring_str_ring0 vss 1f
+Cn13 xring_str_ring1 vss 1f
+Cn14 xring_str_ring2 vss 1f
+Cn15 xring_str_ring4 vss 1f
+Cn16 xring_str_ring5 vss 1f
+Cn17 xring_str_ring6 vss 1f
+Cn18 xring_str_nand_stack vss 1f
+Cn19 xring_str_buffer_a vss 1f
+Cn20 xring_str_buffer_b vss 1f
+Cn21 tap_str vss 1f
+Cn22 str_a vss 1f
+Cn23 str_b vss 1f
 .ends lipod_core
