@@ -8,8 +8,9 @@ the bench, test or run that covers it. Cases R13 to R15 came from a second
 reading of the plan after the first circuits were built, R16 to R20 from a
 review of the first cut, R21 to R24 from a review of the revised plan,
 R25 and R26 from the logic's flow and its bench around the model, R27 to
-R29 to R32 from a review of the drawn core, and R33 to R36 from a review
-of the plan for the interleaved pair.
+R29 to R32 from a review of the drawn core, R33 to R36 from a review of
+the plan for the interleaved pair, and R44 from a review of the
+interleaved core.
 
 1. Findings
 -----------
@@ -344,3 +345,13 @@ The findings are listed in the following table.
        2.22 % at ff to 2.73 % at ss over 30 samples).
      - trim bench figures ``step_pct`` and ``range_pct``; row ``trim``;
        the 30-sample runs in ``doc/mismatch.rst``
+   * - R44
+     - The ring-coupling row passed on a netlist in which it found no net
+       of either ring, because capacitors whose nets it could not place in
+       a ring were skipped, so a renamed net gave 0 fF and a pass.
+     - low
+     - The bench fails unless the netlist holds every switching net of
+       both rings (ring nodes, tap, NAND stack, buffer nets and outputs,
+       twelve a ring).
+     - tests ``nets-1`` to ``nets-3`` of ``tests/coupling.test``; row
+       ``ring_coupling``
