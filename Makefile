@@ -42,33 +42,35 @@ $(COSIM): rtl/lipod_count.sv sim/lipod_count_cosim.v
 # ----------------------------------------------------------------------------
 # Drawn blocks
 # ----------------------------------------------------------------------------
-# layout draws the core and the beat detector in Magic and builds their flat
-# LVS schematics. plot renders the committed pictures of the layouts into
-# doc/.
+# layout draws the core and the beat detector in Magic, writes their LEF
+# abstracts and builds their flat LVS schematics. plot renders the committed
+# pictures of the layouts into doc/.
 
 MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
-LAYOUT     := build/layout/lipod_core.gds
-LVS        := build/lvs/lipod_core.spice
-CORE_CELLS := lipod_ring lipod_trim lipod_header
+LAYOUT      := build/layout/lipod_core.gds
+LEF         := build/lef/lipod_core.lef
+LVS         := build/lvs/lipod_core.spice
+CORE_CELLS  := lipod_ring lipod_trim lipod_header
 BEAT_LAYOUT := build/layout/lipod_beat.gds
+BEAT_LEF    := build/lef/lipod_beat.lef
 BEAT_LVS    := build/lvs/lipod_beat.spice
 
 .PHONY: layout lvs plot coupling gradient
 
-layout: $(LAYOUT) $(LVS) $(BEAT_LAYOUT) $(BEAT_LVS)
+layout: $(LAYOUT) $(LEF) $(LVS) $(BEAT_LAYOUT) $(BEAT_LEF) $(BEAT_LVS)
 
-$(LAYOUT): layout/lipod_core.tcl layout/primitives.tcl
-	@mkdir -p build/layout && rm -f $@
+$(LAYOUT) $(LEF) &: layout/lipod_core.tcl layout/primitives.tcl
+	@mkdir -p build/layout && rm -f $(LAYOUT) $(LEF)
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/lipod_core.tcl > build/layout/magic.log 2>&1 \
 	    || { tail -20 build/layout/magic.log; exit 1; }
-	@test -s $@ || { tail -20 build/layout/magic.log; exit 1; }
+	@test -s $(LAYOUT) -a -s $(LEF) || { tail -20 build/layout/magic.log; exit 1; }
 
-$(BEAT_LAYOUT): layout/lipod_beat.tcl layout/primitives.tcl
-	@mkdir -p build/layout && rm -f $@
+$(BEAT_LAYOUT) $(BEAT_LEF) &: layout/lipod_beat.tcl layout/primitives.tcl
+	@mkdir -p build/layout && rm -f $(BEAT_LAYOUT) $(BEAT_LEF)
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/lipod_beat.tcl > build/layout/lipod_beat.log 2>&1 \
 	    || { tail -20 build/layout/lipod_beat.log; exit 1; }
-	@test -s $@ || { tail -20 build/layout/lipod_beat.log; exit 1; }
+	@test -s $(BEAT_LAYOUT) -a -s $(BEAT_LEF) || { tail -20 build/layout/lipod_beat.log; exit 1; }
 
 lvs: $(LVS) $(BEAT_LVS)
 

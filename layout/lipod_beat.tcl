@@ -445,6 +445,21 @@ proc draw_beat {} {
 }
 
 # ----------------------------------------------------------------------------
+# LEF pins
+# ----------------------------------------------------------------------------
+
+#   port     direction  use
+set beat_pins {
+    vdd      inout      power
+    clk      input      signal
+    d        input      signal
+    meas     input      signal
+    beat     output     signal
+    edge     output     signal
+    vss      inout      ground
+}
+
+# ----------------------------------------------------------------------------
 # Run
 # ----------------------------------------------------------------------------
 
@@ -452,10 +467,12 @@ units internal
 snap internal
 drc off
 set out [expr {[info exists env(LIPOD_LAYOUT_DIR)] ? $env(LIPOD_LAYOUT_DIR) : "build/layout"}]
+set lef_out [expr {[info exists env(LIPOD_LEF_DIR)] ? $env(LIPOD_LEF_DIR) : "build/lef"}]
 file mkdir $out
 
 draw_beat
 load lipod_beat
 puts [format "lipod: lipod_beat %.3f x %.3f um" {*}[cell_size lipod_beat]]
 gds write [file join $out lipod_beat.gds]
+write_lef lipod_beat [file join $lef_out lipod_beat.lef] layout/lipod_beat.tcl $beat_pins
 quit -noprompt

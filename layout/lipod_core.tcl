@@ -1734,6 +1734,28 @@ proc draw_core {} {
 }
 
 # ----------------------------------------------------------------------------
+# LEF pins
+# ----------------------------------------------------------------------------
+
+#   port     direction  use
+set core_pins {
+    vdd      inout      power
+    vstress  inout      power
+    vss      inout      ground
+    stress   input      signal
+    meas     input      signal
+    t0       input      signal
+    t1       input      signal
+    t2       input      signal
+    t3       input      signal
+    t4       input      signal
+    ref_a    output     signal
+    ref_b    output     signal
+    str_a    output     signal
+    str_b    output     signal
+}
+
+# ----------------------------------------------------------------------------
 # Run
 # ----------------------------------------------------------------------------
 
@@ -1742,12 +1764,16 @@ snap internal
 drc off
 set top [expr {[info exists env(LIPOD_LAYOUT_CELL)] ? $env(LIPOD_LAYOUT_CELL) : "lipod_core"}]
 set out [expr {[info exists env(LIPOD_LAYOUT_DIR)] ? $env(LIPOD_LAYOUT_DIR) : "build/layout"}]
+set lef_out [expr {[info exists env(LIPOD_LEF_DIR)] ? $env(LIPOD_LEF_DIR) : "build/lef"}]
 file mkdir $out
 
 draw_core
 load $top
 puts [format "lipod: %s %.3f x %.3f um" $top {*}[cell_size $top]]
 gds write [file join $out $top.gds]
+if {$top eq "lipod_core"} {
+    write_lef lipod_core [file join $lef_out lipod_core.lef] layout/lipod_core.tcl $core_pins
+}
 
 # Device centres of each ring stage, for the gradient run
 set centres [dict create]
