@@ -199,6 +199,22 @@ trimmed N1 by 0.157 counts along the row and 0.002 counts across it,
 against 3.0 counts across the axis of the mirrored drawing
 (`doc/gradient.rst`, `make gradient` on commit 5d91c1d).
 
+The core's pins, in the order of its subcircuit and its LEF, are listed in
+the following table.
+
+| Pin      | Direction | Use    | Layer | Description |
+|----------|-----------|--------|-------|-------------|
+| vdd      | inout     | power  | met4  | nominal rail, feeds both headers in measure mode |
+| vstress  | inout     | power  | met4  | stress rail, feeds the stress ring's header in stress mode |
+| vss      | inout     | ground | met4  | ground of the rings, clamps, shields and MIM bottom plates |
+| stress   | input     | signal | met3  | stress mode, stress ring on vstress |
+| meas     | input     | signal | met4  | measure mode, both rings on vdd |
+| t0 to t4 | input     | signal | met2  | reference trim code, t0 the lowest bit |
+| ref_a    | output    | signal | met2  | reference ring buffer, drives the detector's d |
+| ref_b    | output    | signal | met2  | reference ring buffer, clocks the count logic |
+| str_a    | output    | signal | met2  | stress ring buffer, clocks the detector |
+| str_b    | output    | signal | met2  | stress ring buffer, drives a dummy load equal to the count logic's clock pin |
+
 The beat detector is drawn by `layout/lipod_beat.tcl` in the same way, as
 one row of slots, each a pfet over an nfet with their gate contacts facing
 across a narrow gap: the three TSPC stages, the beat buffer, the fourth
@@ -218,6 +234,24 @@ Every bench of `signoff/lipod.toml` simulates both drawn blocks
 extracted.
 
 ![Drawn beat detector](doc/lipod_beat_layout.png)
+
+The detector's pins, in the order of its subcircuit and its LEF, are listed
+in the following table.
+
+| Pin  | Direction | Use    | Layer | Description |
+|------|-----------|--------|-------|-------------|
+| vdd  | inout     | power  | met1  | supply rail, nominal core rail |
+| clk  | input     | signal | met3  | stress ring clock from str_a, west edge |
+| d    | input     | signal | met3  | reference ring from ref_a, sampled on the rising clk, west edge |
+| meas | input     | signal | met3  | holds every stage in reset while low, east edge |
+| beat | output    | signal | met3  | beat at f_ref - f_stress from the third stage, north edge |
+| edge | output    | signal | met3  | pulse two stress periods wide at each rising beat, north edge |
+| vss  | inout     | ground | met1  | ground rail |
+
+The LEF abstracts of both blocks are committed under `lef/`. `make layout`
+writes them with Magic's `lef write` at the end of each layout script, and
+each block's configuration holds the committed file equal to the one just
+built.
 
 `signoff/lipod_core.toml` holds the core alone: DRC in KLayout and Magic,
 LVS against the flat schematic that `make lvs` builds
