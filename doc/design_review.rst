@@ -9,8 +9,10 @@ reading of the plan after the first circuits were built, R16 to R20 from a
 review of the first cut, R21 to R24 from a review of the revised plan,
 R25 and R26 from the logic's flow and its bench around the model, R27 to
 R29 to R32 from a review of the drawn core, R33 to R36 from a review of
-the plan for the interleaved pair, and R44 from a review of the
-interleaved core.
+the plan for the interleaved pair, R37, R38 and R44 from a review of the
+interleaved core, and R43 from a review of the plan for the views. The
+review of that plan also found R39 to R42, which belong to the DC stress
+mode and the array of stress rings, not built yet.
 
 1. Findings
 -----------
@@ -345,6 +347,30 @@ The findings are listed in the following table.
        2.22 % at ff to 2.73 % at ss over 30 samples).
      - trim bench figures ``step_pct`` and ``range_pct``; row ``trim``;
        the 30-sample runs in ``doc/mismatch.rst``
+   * - R37
+     - CI took 3851 s against the 30 minutes aimed at. The whole circuit's
+       configuration ran at five jobs beside the core's at three, so three
+       cores idled for most of the run once the core's configuration had
+       ended, and about 63 trim searches carry a third of the CPU time.
+     - medium
+     - The whole circuit's configuration runs on all eight cores beside
+       the drawn blocks' configurations. The search's simulated time was
+       not cut, because CI came within the aim without it.
+     - README, section 6 (clean-clone wall time 1842 s and each bench's
+       CPU seconds)
+   * - R38
+     - The pending row of the stretch repeatability named the figure of
+       an earlier core.
+     - low
+     - The row gives the figure of the run it follows.
+     - ``signoff/pending`` against the CI run's note
+   * - R43
+     - LEF views named with the top level's pins would not match the drawn
+       cells, whose ports differ, and lipod_top has no layout.
+     - low
+     - Each drawn block gets its own LEF from Magic, in its own port names
+       and order, committed under ``lef/``; lipod_top has none.
+     - signoff's ``lef`` and ``rebuilt`` checks on both drawn blocks
    * - R44
      - The ring-coupling row passed on a netlist in which it found no net
        of either ring, because capacitors whose nets it could not place in

@@ -47,64 +47,66 @@ The blocks are placed in the files listed in the following table.
 
 ## 2. Results
 
-Every figure is after trim and comes from the extracted core with the
-detector's schematic and its estimated wire loads. The core was redrawn
-interleaved, with the trim units at W 0.64 um and a 2.85 um skew MIM, after
-"CI run 721a762" (`signoff run` of both configurations in the clean-clone
-run of `.ci/run` on commit 721a762, on the mirrored drawing). Rows marked
-"run 40d5fd3" come from the clean-clone run of `.ci/run` on commit 40d5fd3
-(the interleaved core, 2026-12-24), which shared the machine with other
-simulations and was cut short before its trim, zero-shift, model,
-meas_time, power, logic and flow rows and its faults had run. The rows
-still marked 721a762 have no figure on the interleaved core yet.
-`doc/extraction.rst` sets the earlier figures against the schematic, and
-`doc/datasheet.rst` gives every row at each corner of run 721a762.
+Every transistor figure is after trim and comes from the whole circuit
+with both drawn blocks, the core and the detector, as their extracted
+netlists. "CI run 534cfe4" is the clean-clone run of `.ci/run` on commit
+534cfe4 (2026-12-25, empty HOME, alone on the machine), which gave SIGNOFF
+PASS on `signoff/lipod.toml` (24 of 24 rows, 3 faults, the two stretch
+rows printed), on
+`signoff/lipod_core.toml` and on `signoff/lipod_beat.toml`.
+`doc/extraction.rst` sets these figures against the schematic, and
+`doc/datasheet.rst` gives every row at each corner of the same run.
 
 | Row | Limit | Figure (worst) | Run |
 |-----|-------|----------------|-----|
-| function_typical | at most 1.5 counts | 0.35 counts at tt | extracted, run 40d5fd3 |
-| function | at most 1.5 counts | 0.35 counts (tt); 0.19 (ss), 0.16 (ff) | extracted, run 40d5fd3 |
-| startup | at most 50 ns | 23.3 ns (ss) | extracted, run 40d5fd3 |
-| ref_slowest | at least 200 MHz | 213.3 MHz (ss, code 31) | extracted, run 40d5fd3 |
-| counter_clock | at least 0 % | 7.86 % worst of ss and ff | extracted, run 40d5fd3 |
-| counter_clock_passives | at least 0 % | 3.19 % (ss with low MIM, -20 C, 1.89 V, against 2.70 ns) | extracted, CI run 721a762 |
-| resolution | at least 4 counts | 7 counts (tt and ff, 0.1 % shift) | extracted, CI run 721a762 |
-| accuracy_1pct | at most 0.08 points | 0.037 points (ff, 1 %) | extracted, CI run 721a762 |
-| accuracy_3pct | at most 0.3 points | 0.077 points (ss, 3 %) | extracted, CI run 721a762 |
-| zero_shift | at most 15 % | 4.56 % (ss, 105 C, 1.89 V) | extracted, CI run 721a762 |
-| trim | 90 to 110 counts | 90.05 to 96.98 counts over 30 samples (worst ss sample 7) | extracted, CI run 721a762 |
-| meas_time | at most 1.5 us | 0.516 us (ss, 105 C, 1.71 V) | extracted, CI run 721a762 |
-| power | at most 2 mW | 1.593 mW (tt) | extracted, CI run 721a762 |
-| model_agreement | at most 4 counts | 1.27 counts (ff); 0.76 (ss), 0.18 (tt) | model against the extracted core, CI run 721a762 |
-| model_accuracy_1pct | at most 0.08 points | 0.035 points (ss) | model, CI run 721a762 |
-| model_accuracy_3pct | at most 0.3 points | 0.145 points (ff) | model, CI run 721a762 |
-| logic_bench | 0 failed checks | 0 | RTL and model in Icarus, CI run 721a762 |
-| logic_reset | 0 unknown outputs | 0 | RTL in Icarus, CI run 721a762 |
-| logic_setup | at least 0 ns | 0.171 ns (ss pairing) | routed logic, CI run 721a762 |
-| logic_hold | at least 0 ns | 0.154 ns (ff pairing) | routed logic, CI run 721a762 |
-| logic_pulse | at least 0 ns | 0.520 ns (ss pairing) | routed logic, CI run 721a762 |
-| logic_route | 0 violations | 0 DRC markers, 0 opens, 0 antenna violations | routed logic, CI run 721a762 |
-| powerdown (stretch) | at most 10 uA | 1.47 uA (ff, 105 C, 1.89 V) | extracted, CI run 721a762 |
-| repeatability (stretch) | at most 1 count | **missed**: 1.53 counts (ss), 1.36 (tt), 1.36 (ff); estimate from .noise | extracted, CI run 721a762 |
-| core alone, ref_floor | at least 200 MHz | 243.1 MHz (ss); 317.0 (tt), 388.3 (ff) | extracted, `signoff run signoff/lipod_core.toml`, CI run 721a762 |
-| core alone, pulling | at most 100 ppm | 21.9 ppm (ff); 19.5 (tt), 16.8 (ss) | extracted, `signoff run signoff/lipod_core.toml` in a clean clone of d4ee3a5, SIGNOFF PASS |
-| core alone, ring_coupling | at most 0.01 fF | 0 fF | extracted, `make coupling` on commit 40d5fd3 |
-| core DRC and LVS | zero errors, match | DRC clean in KLayout and Magic, LVS matched (455 devices) | `signoff run signoff/lipod_core.toml`, CI run 721a762 |
+| function_typical | at most 1.5 counts | 0.21 counts at tt | extracted, CI run 534cfe4 |
+| function | at most 1.5 counts | 0.32 counts (ss); 0.21 (tt), 0.08 (ff) | extracted, CI run 534cfe4 |
+| startup | at most 50 ns | 23.3 ns (ss) | extracted, CI run 534cfe4 |
+| ref_slowest | at least 200 MHz | 213.3 MHz (ss, 105 C, 1.71 V, code 31) | extracted, CI run 534cfe4 |
+| counter_clock | at least 0 % | 7.86 % (ff, -20 C, 1.89 V) | extracted, CI run 534cfe4 |
+| counter_clock_passives | at least 0 % | 8.49 % (ss with low MIM, -20 C, 1.89 V, against 2.70 ns) | extracted, CI run 534cfe4 |
+| resolution | at least 4 counts | 7 counts (ss, 0.1 % shift); 8 (tt), 9 (ff) | extracted, CI run 534cfe4 |
+| accuracy_1pct | at most 0.08 points | 0.027 points (tt, 1 %) | extracted, CI run 534cfe4 |
+| accuracy_3pct | at most 0.3 points | 0.116 points (ss, 3 %) | extracted, CI run 534cfe4 |
+| zero_shift | at most 15 % | 7.14 % (ff, 105 C, 1.89 V) | extracted, CI run 534cfe4 |
+| trim | 90 to 110 counts | 90.20 to 100.27 counts over 30 samples (worst ff sample 5) | extracted, CI run 534cfe4 |
+| meas_time | at most 1.5 us | 0.549 us (ss, 105 C, 1.71 V) | extracted, CI run 534cfe4 |
+| power | at most 2 mW | 1.600 mW (tt) | extracted, CI run 534cfe4 |
+| model_agreement | at most 4 counts | 0.63 counts (ff); 0.50 (ss), 0.01 (tt) | model against the extracted blocks, CI run 534cfe4 |
+| model_agreement_range | at most 4 counts | 1.75 counts (tt); 0.50 (ss), 1.14 (ff), worst of the four supply and temperature ends | model against the extracted blocks, CI run 534cfe4 |
+| model_accuracy_1pct | at most 0.08 points | 0.027 points (ss) | model, CI run 534cfe4 |
+| model_accuracy_3pct | at most 0.3 points | 0.114 points (tt) | model, CI run 534cfe4 |
+| logic_bench | 0 failed checks | 0 | RTL and model in Icarus, CI run 534cfe4 |
+| logic_reset | 0 unknown outputs | 0 | RTL in Icarus, CI run 534cfe4 |
+| logic_setup | at least 0 ns | 0.132 ns (ss pairing) | routed logic, CI run 534cfe4 |
+| logic_hold | at least 0 ns | 0.155 ns (ff pairing) | routed logic, CI run 534cfe4 |
+| logic_pulse | at least 0 ns | 0.529 ns (ss pairing) | routed logic, CI run 534cfe4 |
+| logic_route | 0 violations | 0 DRC markers, 0 opens, 0 antenna violations | routed logic, CI run 534cfe4 |
+| powerdown (stretch) | at most 10 uA | 1.48 uA (ff, 105 C, 1.89 V) | extracted, CI run 534cfe4 |
+| repeatability (stretch) | at most 1 count | **missed**: 1.47 counts (ss), 1.38 (ff), 1.32 (tt); estimate from .noise | extracted, CI run 534cfe4 |
+| core alone, ref_floor | at least 200 MHz | 230.6 MHz (ss); 300.1 (tt), 367.0 (ff) | extracted, `signoff/lipod_core.toml`, CI run 534cfe4 |
+| core alone, pulling | at most 100 ppm | 22.3 ppm (ff); 15.7 (tt), 16.8 (ss) | extracted, `signoff/lipod_core.toml`, CI run 534cfe4 |
+| core alone, ring_coupling | at most 0.01 fF | 0 fF | extracted, `signoff/lipod_core.toml`, CI run 534cfe4 |
+| core DRC, LVS and LEF | zero errors, match | DRC clean in KLayout and Magic, LVS matched (455 devices), LEF true of the layout | `signoff/lipod_core.toml`, CI run 534cfe4 |
+| detector alone, clock_to_output | at most 830 ps | 725 ps (ss, clk to edge; 582 ps to beat) | extracted, `signoff/lipod_beat.toml`, CI run 534cfe4 |
+| detector DRC, LVS and LEF | zero errors, match | DRC clean in KLayout and Magic, LVS matched (72 devices), LEF true of the layout | `signoff/lipod_beat.toml`, CI run 534cfe4 |
 
-The routed count logic has 162 standard cells (fill and tap cells left
-out), 2087 um2 of cell area in a 4817 um2 core. Its slack at each pairing
-of `spice/lipod_timing.spice`, with a 5 % derate, is listed in the
-following table (CI run 721a762).
+The routed count logic has 164 standard cells (fill and tap cells left
+out), 2103 um2 of cell area in a 4817 um2 core. Its slack at each pairing
+of `spice/lipod_timing.spice`, with a 5 % derate and the detector's delays
+from its extracted netlist, is listed in the following table (CI run
+534cfe4).
 
 | Pairing | Liberty | Period | Setup slack | Hold slack | Pulse-width slack |
 |---------|---------|--------|-------------|------------|-------------------|
-| ss | sky130_fd_sc_hd__ss_n40C_1v60 | 2.70 ns | 0.171 ns | 0.237 ns | 0.520 ns |
-| ff | sky130_fd_sc_hd__ff_n40C_1v65 | 2.15 ns | 0.520 ns | 0.154 ns | 0.840 ns |
+| ss | sky130_fd_sc_hd__ss_n40C_1v60 | 2.70 ns | 0.132 ns | 0.238 ns | 0.529 ns |
+| ff | sky130_fd_sc_hd__ff_n40C_1v65 | 2.15 ns | 0.364 ns | 0.155 ns | 0.845 ns |
 
-The 30 mismatch samples at ss and at ff run once outside CI, on the
-schematic with the earlier 40 ns trim windows, gave N1 of 90.07 to 98.59
-with one sigma of the code-0 gap at 0.36 % (ss) and 0.32 % (ff)
-(`doc/mismatch.rst`).
+The trim bank gives 0.109 to 0.111 % a code at tt, 0.102 to 0.104 % at ss
+and 0.116 to 0.118 % at ff over the CI samples, a range of at least
+3.158 % (ss). The 30 mismatch samples at ss and at ff, run once outside
+CI on the extracted core, gave N1 of 90.02 to 100.51 with one sigma of the
+code-0 gap at 0.366 % (ss) and 0.318 % (ff) (`doc/mismatch.rst`).
 
 The datasheet's plots are made by `make datasheet` from the same run:
 
@@ -305,46 +307,39 @@ the Tcl tests (tcltest), the count logic's testbench in Icarus, and
 `signoff run` on `signoff/lipod.toml`, `signoff/lipod_core.toml` and
 `signoff/lipod_beat.toml`.
 `make datasheet RUN=build/signoff/lipod LABEL="..."` then makes the
-datasheet's tables and plots from that run (gnuplot from Debian). The
-clean-clone CI run 721a762 took 3850 s of wall time on 8 cores, with
-design runs sharing the machine for its first half hour, against the 30
-minutes aimed at. The rows of `signoff/lipod.toml` took 2372 s and its
-three faults 1345 s, most of it the model bench replayed at three corners
-for the fault `trim_bits_reversed`. The trim searches that every
-transistor bench makes (about 65 in one run, 30 of them on the trim row)
-took most of the rest.
+datasheet's tables and plots from that run (gnuplot from Debian).
+
+The clean-clone CI run 534cfe4 took 1842 s of wall time on 8 cores, alone
+on the machine, against the 30 minutes aimed at. The whole circuit's
+configuration runs at `-j 8` beside the two drawn blocks' configurations
+at `-j 3`, so every core stays busy until the end. Its rows took 1436 s
+and its three faults 294 s, and the core alone ended within the rows'
+time.
 
 Every transistor bench prints its own CPU time as the figure `cpu_s`: the
 CPU seconds of the bench process and of every child it waited for, read
 from `/proc` because ngspice's `rusage` on these machines prints elapsed
 time under its CPU keywords. `make cpu RUN=build/signoff/lipod` sums them
-per bench and corner from a run's folder. The benches that now take their
-counts on the trim search's 40 ns window were run at tt on the extracted
-core on 2026-12-24 with `signoff sim signoff/lipod.toml trim zero_shift
-model jitter --corner tt -j 2`, once on commit fdd0ee2 (whole beats) and
-once after the change, while other design runs loaded the machine (load
-average 7 to 9 for the first run and 13 to 14 for the second). Their CPU
-seconds are listed in the following table. In the first run the model
-bench did not finish within signoff's 30 minutes, so its figure is from a
-second run of that bench alone with a longer time-out.
+per bench and corner from a run's folder. The CPU seconds of each bench of
+`signoff/lipod.toml` in CI run 534cfe4 are listed in the following table.
+The logic and flow benches run no transistors and are not timed.
 
-| Bench | Runs at tt | Whole beats (s) | 40 ns window (s) |
-|-------|------------|-----------------|------------------|
-| trim | 10 | 5503 | 1897 |
-| zero_shift | 4 | 3665 | 755 |
-| model | 1 | 1694 | 664 |
-| jitter | 1 | 824 | 276 |
-| Total | 16 | 11686 | 3593 |
+| Bench | Runs | tt | ss | ff | CPU s |
+|-------|------|----|----|----|-------|
+| shift | 9 | 1385 | 1238 | 1253 | 3876 |
+| trim | 30 | 566 | 538 | 704 | 1807 |
+| zero_shift | 12 | 292 | 280 | 291 | 863 |
+| model | 3 | 287 | 266 | 298 | 851 |
+| function | 3 | 314 | 216 | 302 | 832 |
+| ring | 12 | | 255 | 167 | 421 |
+| meas_time | 2 | | 370 | | 370 |
+| jitter | 3 | 91 | 65 | 79 | 234 |
+| power | 1 | 230 | | | 230 |
+| powerdown | 1 | | | 37 | 37 |
+| Total | 76 | 3163 | 3227 | 3131 | 9521 |
 
-The fault `trim_bits_reversed` now aims at the row
-`model_agreement_typical`, the model bench at tt alone, so it is one run
-where it was three. In `signoff run signoff/lipod.toml --only faults -j 1`
-on 2026-12-24 it failed that row with n_error 184.6 counts in one run of
-719 s, and `ring_mim_doubled` failed `ref_slowest` (141.0 MHz at ss,
-105 C); the run was stopped during the clean pass of the whole
-specification that follows the faults, so it gave no verdict. No
-clean-clone CI run has been made since these changes, so the CI wall time
-after them is not measured.
+The nine shift runs carry 41 % of it. Every bench finds its own trim code,
+so the run makes about 63 trim searches, 30 of them on the trim row.
 
 ## 7. Verification
 
@@ -427,19 +422,15 @@ are in `doc/mismatch.rst`. The design review of the plan is kept in
 
 ## 8. Open items
 
-Items not met are listed in `signoff/pending`, which CI prints. The drawn
-detector's `clock_to_beat` stands there (section 5), and so does the
-stretch row `repeatability`, missed after three recorded
-attempts, with its best figure, an estimate from .noise by
-`tcl/bench/jitter.tcl` (`doc/failures/ring_flicker_repeatability.rst`).
-Meeting it at N = 110 would need about 2.3 times the ring power, beyond the
-power row. The array of stress rings sharing one reference and one counter
-is later work.
+Items not met are listed in `signoff/pending`, which CI prints. Only the
+stretch row `repeatability` stands there, missed after three recorded
+attempts, at 1.32 to 1.47 counts in CI run 534cfe4, an estimate from
+.noise by `tcl/bench/jitter.tcl`
+(`doc/failures/ring_flicker_repeatability.rst`). Meeting it at N = 110
+would need about 2.3 times the ring power, beyond the power row.
 
-On the interleaved core the following are not yet recorded: a whole
-clean-clone run of `.ci/run` (the run on 40d5fd3 was cut short, so its
-wall time and the table of each bench's CPU seconds from `make cpu` are
-still to be made), the 30-sample trim runs at ss and ff with the final
-trim search (`doc/mismatch.rst` still holds the schematic runs), the
-schematic-against-extracted table of `doc/extraction.rst`, and the
-gradient run at the final trim sizes.
+One sigma of the code-0 gap is 0.366 % at ss over 30 samples of the
+extracted core, above the 0.33 % budgeted for the trim window, while both
+sides of the window keep more than four sigma (`doc/mismatch.rst`,
+section 4). A DC stress mode and the array of stress rings sharing one
+reference and one counter are later work.
