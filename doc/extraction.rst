@@ -90,15 +90,15 @@ The trim bank and the skew MIM are sized on the extracted core. Their
 figures over the 10 CI samples of each corner at 1.8 V and 27 C are listed
 in the following table.
 
-======= ================= ============= ============ ======== ========
-Process Code-0 gap (%),   Range (%),    Range (%),   Codes,   Codes,
-        mean and sigma,   schematic     extracted    schematic extracted
+======= ================= ============= ============ ========== ==========
+Process Code-0 gap (%),   Range (%),    Range (%),   Codes,     Codes,
+        mean and sigma,   schematic     extracted    schematic  extracted
         schematic
-======= ================= ============= ============ ======== ========
-tt      3.459, 0.301      4.16 to 4.24  3.38 to 3.43 14 to 24 10 to 18
-ss      3.695, 0.325      3.82 to 3.90  3.16 to 3.21 18 to 29 13 to 22
-ff      3.212, 0.275      4.51 to 4.59  3.59 to 3.65 12 to 20 7 to 15
-======= ================= ============= ============ ======== ========
+======= ================= ============= ============ ========== ==========
+tt      3.459, 0.301      4.16 to 4.24  3.38 to 3.43 14 to 24   10 to 18
+ss      3.695, 0.325      3.82 to 3.90  3.16 to 3.21 18 to 29   13 to 22
+ff      3.212, 0.275      4.51 to 4.59  3.59 to 3.65 12 to 20   7 to 15
+======= ================= ============= ============ ========== ==========
 
 The extracted code-0 gap spans 2.13 to 3.03 % at tt, 2.38 to 3.31 % at ss
 and 1.87 to 2.75 % at ff over the CI samples. Its mean and sigma over 30
