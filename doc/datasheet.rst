@@ -227,9 +227,9 @@ whole sign-off run of the odometer (``signoff run signoff/lipod.toml``),
 which the first sentence of each table names. The source column says what
 was simulated:
 
-* extracted: the whole circuit in ngspice, with the core and the detector
-  as the extracted netlists of their layouts (capacitance only), and the
-  count logic in d_cosim.
+* extracted core and detector: the whole circuit in ngspice, with the core
+  and the detector as the extracted netlists of their layouts (capacitance
+  only), and the count logic in d_cosim.
 * model: the real-number model around the same RTL (section 9).
 * RTL: the count logic alone in Icarus.
 * flow: the routed count logic timed in OpenSTA (section 7).
@@ -482,7 +482,7 @@ the following table.
    * - Item
      - State
    * - ``repeatability`` (stretch)
-     - Missed at every corner (1.36 to 1.53 counts against 1 in the run of
+     - Missed at every corner (1.32 to 1.47 counts against 1 in the run of
        section 4). The estimate from ``.noise`` is set by the noise of the
        ring devices. Three attempts are recorded (`Repeatability set by the
        ring devices' flicker noise

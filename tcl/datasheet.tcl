@@ -552,8 +552,10 @@ proc ::datasheet::bench_ran {run bench} {
 # "flow". Every other bench simulates the whole circuit, whose cells are
 # extracted where the configuration gives them a layout and schematic
 # where it does not. signoff marks such a row "schematic" when any of its
-# cells is, so the drawn lipod_core with the lipod_beat schematic reads
-# "extracted core, schematic detector", and its netlist column must say so.
+# cells is, so a drawn core with a detector schematic reads "extracted core,
+# schematic detector", and its netlist column must say so. With every cell
+# drawn, a command bench's row is marked "configured", because the bench
+# includes signoff's extracted netlists itself.
 
 proc ::datasheet::row_source {config row points} {
     variable cell_words
@@ -580,10 +582,10 @@ proc ::datasheet::row_source {config row points} {
             lappend plain $word
         }
     }
-    set expected [expr {[llength $plain] ? "schematic" : "layout"}]
+    set expected [expr {[llength $plain] ? {schematic} : {layout configured}}]
     foreach point $points {
-        if {[lindex $point 2] ne $expected} {
-            fail "the run marks row [dict get $row name] '[lindex $point 2]' where its cells give '$expected'"
+        if {[lindex $point 2] ni $expected} {
+            fail "the run marks row [dict get $row name] '[lindex $point 2]' where its cells give '[join $expected { or }]'"
         }
     }
 
