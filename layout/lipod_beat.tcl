@@ -1,15 +1,9 @@
 # ----------------------------------------------------------------------------
 # lipod_beat.tcl : Magic layout of the Lipod beat detector
 # ----------------------------------------------------------------------------
-# One row of slots, each a pfet over an nfet, their gate contacts facing
-# each other across a narrow gap. Nets local to a stage run on two met3
-# tracks in that gap; the nets that go far, clk, run and the ports run on
-# met3 tracks above the vdd rail. Every gate and every drain that leaves its
-# device rises or drops on a met2 line to its net's track. Three TSPC stages
-# come first, then the beat buffer, the fourth stage, the edge gate and the
-# meas buffer. d and clk enter on the west edge on met3 of one width and run
-# the same length to the sampler's first slot, where d drops to its gates;
-# clk runs on one slot to its first gate and on along the row.
+# d and clk must load the two rings' buffers alike, so both enter on the
+# west edge on met3 of one width and run the same length to the sampler's
+# first slot.
 
 source [file join [file dirname [info script]] primitives.tcl]
 
