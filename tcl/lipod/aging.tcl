@@ -3,7 +3,23 @@
 # ----------------------------------------------------------------------------
 
 namespace eval ::lipod {
-    namespace export aging_save aging_lines threshold_lines ring_devices device_stage device_totals
+    namespace export aging_save aging_lines threshold_lines ring_devices device_stage device_totals dc_stressed
+
+    # static levels of a ring's nets in DC stress, enable low
+    variable dc_levels {
+        en       0
+        ring0    1
+        ring1    0
+        ring2    1
+        tap      0
+        ring4    1
+        ring5    0
+        ring6    1
+        buffer_a 0
+        buffer_b 0
+        out_a    1
+        out_b    1
+    }
 }
 
 # ----------------------------------------------------------------------------
@@ -176,4 +192,53 @@ proc ::lipod::device_stage {device ring {prefix xdut.xcore}} {
         error "lipod: device [dict get $device path] has no single stage of ring $ring ($stages)" {} {LIPOD NETLIST}
     }
     return [lindex $stages 0]
+}
+
+# ----------------------------------------------------------------------------
+# Devices under gate bias in DC stress
+# ----------------------------------------------------------------------------
+# A ring net is named in the ring's own terms whether it comes from the core
+# (xring_str_ring1, en_str, tap_str, str_a) or from the ring's schematic.
+
+proc ::lipod::ring_net {net ring prefix} {
+    set net [core_net $net $prefix]
+    if {[regexp "^xring_${ring}_(.+)\$" $net -> local]} {
+        return $local
+    }
+    switch -- $net \
+        en_$ring  { return en } \
+        tap_$ring { return tap } \
+        ${ring}_a { return out_a } \
+        ${ring}_b { return out_b }
+    return $net
+}
+
+# BTI needs the channel on: an nfet with its gate high or a pfet with its
+# gate low, at the static levels with the enable low. A gate net without a
+# static level fails, so a renamed net is never taken as an unstressed one.
+
+proc ::lipod::dc_stressed {devices ring {prefix xdut.xcore}} {
+    variable dc_levels
+    set picked {}
+    foreach device $devices {
+        set gate [ring_net [lindex [dict get $device nets] 1] $ring $prefix]
+        if {![dict exists $dc_levels $gate]} {
+            error "lipod: gate net '$gate' of [dict get $device path] has no level in DC stress" {} {LIPOD NETLIST}
+        }
+        set level [dict get $dc_levels $gate]
+        switch -glob -- [dict get $device model] {
+            *nfet* { set stressed [expr {$level == 1}] }
+            *pfet* { set stressed [expr {$level == 0}] }
+            default {
+                error "lipod: device [dict get $device path] is neither nfet nor pfet" {} {LIPOD NETLIST}
+            }
+        }
+        if {$stressed} {
+            lappend picked $device
+        }
+    }
+    if {[llength $picked] == 0} {
+        error "lipod: no device of ring $ring stands under gate bias in DC stress" {} {LIPOD NETLIST}
+    }
+    return $picked
 }

@@ -3,7 +3,7 @@
 # ----------------------------------------------------------------------------
 
 namespace eval ::lipod {
-    namespace export read_wave crossings mean_period beat_window period_swing count_from_periods worst
+    namespace export read_wave crossings mean_period beat_window period_swing count_from_periods worst hold_distances worst_node
 }
 
 # ----------------------------------------------------------------------------
@@ -180,6 +180,64 @@ proc ::lipod::worst {values} {
         }
         if {abs($value) > abs($pick)} {
             set pick $value
+        }
+    }
+    return $pick
+}
+
+# ----------------------------------------------------------------------------
+# Nodes held at their rails
+# ----------------------------------------------------------------------------
+# The file holds the rail first and then one vector for each name. A node
+# at level 1 is held against the rail and one at level 0 against vss; its
+# distance is the largest over the samples from the time from on.
+
+proc ::lipod::hold_distances {path names levels from} {
+    if {[llength $names] == 0 || [llength $names] != [llength $levels]} {
+        error "lipod: [llength $levels] levels for [llength $names] nodes" {} {LIPOD ARGS}
+    }
+    lassign [read_wave $path 1] times rail
+    set distances [dict create]
+    set column 3
+    foreach name $names level $levels {
+        if {$level ni {0 1}} {
+            error "lipod: level '$level' of $name is neither 0 nor 1" {} {LIPOD ARGS}
+        }
+        lassign [read_wave $path $column] node_times values
+        if {$node_times ne $times} {
+            error "lipod: $name is sampled apart from the rail in $path" {} {LIPOD WAVE}
+        }
+        set worst {}
+        foreach time $times high $rail value $values {
+            if {$time < $from} continue
+            if {[catch {expr {$level ? abs($high - $value) : abs($value)}} distance]} {
+                error "lipod: $name at $time s in $path is not a number" {} {LIPOD WAVE}
+            }
+            if {$worst eq {} || $distance > $worst} {
+                set worst $distance
+            }
+        }
+        if {$worst eq {}} {
+            error "lipod: $path holds no sample from $from s on" {} {LIPOD WAVE}
+        }
+        dict set distances $name $worst
+        incr column 2
+    }
+    return $distances
+}
+
+# Name and value of the largest distance
+proc ::lipod::worst_node {distances} {
+    if {[dict size $distances] == 0} {
+        error "lipod: no node to pick a worst from" {} {LIPOD ARGS}
+    }
+    set pick {}
+    dict for {name distance} $distances {
+        if {![string is double -strict $distance]} {
+            error "lipod: distance '$distance' of $name is not a number" {} {LIPOD ARGS}
+        }
+        if {$pick eq {} || $distance > [lindex $pick 1]} {
+            set pick [list $name $distance]
         }
     }
     return $pick
