@@ -63,6 +63,9 @@ proc ::lipod::bench::write_deck {title fields {fixture bench/whole.cir} {name li
     set text [read $channel]
     close $channel
     dict set fields <COSIM> [file join $root build cosim lipod_count_cosim.so]
+    if {![dict exists $fields <DC>]} {
+        dict set fields <DC> "0 0 1 0"
+    }
     set text [string map $fields $text]
     if {[regexp {<[A-Z_]+>} $text field]} {
         error "lipod: field $field of $fixture is not filled in" {} {LIPOD DECK}
@@ -113,6 +116,16 @@ proc ::lipod::bench::stress_then_measure {t_stress t_meas {t_off {}}} {
         <MEAS>   $meas]
 }
 
+# The same from DC stress: dc rises at half t_stress, while stress is still
+# low, and stays high through the measurement, which meas must override.
+
+proc ::lipod::bench::dc_stress_then_measure {t_stress t_meas {t_off {}}} {
+    set t_dc [expr {$t_stress / 2.0}]
+    set fields [stress_then_measure $t_stress $t_meas $t_off]
+    dict set fields <DC> "0 0 $t_dc 0 [expr {$t_dc + 0.1e-9}] {vdd}"
+    return $fields
+}
+
 # Deck for ring periods: measure mode from power-down at 5 ns, the rings
 # measured over 40 ns after 25 ns of settling. Returns the deck and the
 # window.
@@ -142,8 +155,24 @@ proc ::lipod::bench::netlist_cells {} {
 # against the ring's own schematic (count and summed width of each type).
 
 proc ::lipod::bench::ring_devices {ring} {
-    variable root
     set found [::lipod::ring_devices [netlist_cells] $ring]
+    set expected [::lipod::device_totals [schematic_ring]]
+    set totals [::lipod::check_totals [::lipod::device_totals $found] $expected]
+    return [dict create devices $found totals $totals]
+}
+
+# The devices of that ring that stand under gate bias in DC stress, held
+# against the same rule on the ring's schematic.
+
+proc ::lipod::bench::dc_devices {ring} {
+    set found [::lipod::dc_stressed [::lipod::ring_devices [netlist_cells] $ring] $ring]
+    set expected [::lipod::device_totals [::lipod::dc_stressed [schematic_ring] $ring x]]
+    set totals [::lipod::check_totals [::lipod::device_totals $found] $expected]
+    return [dict create devices $found totals $totals]
+}
+
+proc ::lipod::bench::schematic_ring {} {
+    variable root
     set path [file join $root build xschem lipod_ring.spice]
     if {![file readable $path]} {
         error "lipod: $path cannot be read" {} {LIPOD ENV}
@@ -151,9 +180,7 @@ proc ::lipod::bench::ring_devices {ring} {
     set channel [open $path r]
     set schematic [::lipod::read_netlist [read $channel]]
     close $channel
-    set expected [::lipod::device_totals [::lipod::kit_devices $schematic lipod_ring x]]
-    set totals [::lipod::check_totals [::lipod::device_totals $found] $expected]
-    return [dict create devices $found totals $totals]
+    return [::lipod::kit_devices $schematic lipod_ring x]
 }
 
 # ----------------------------------------------------------------------------
