@@ -5,6 +5,10 @@
 lappend auto_path [file dirname [file dirname [file normalize [info script]]]]
 package require lipod
 
+set mode [expr {$argc ? [lindex $argv 0] : "ac"}]
+if {$mode ni {ac dc}} {
+    error "usage: shift.tcl ?ac|dc?"
+}
 set corner [lipod::bench::corner]
 set vdd    [dict get $corner vdd]
 set target [expr {[lipod::bench::parameter shift_pct] / 100.0}]
@@ -16,9 +20,17 @@ set target [expr {[lipod::bench::parameter shift_pct] / 100.0}]
 set t_stress 2e-9
 set t_meas   15e-9
 set settle   25e-9
-set deck [lipod::bench::write_deck "lipod shift" [lipod::bench::stress_then_measure $t_stress $t_meas]]
+# In DC stress only the devices under gate bias age, and the measurement
+# starts from the ring standing still.
 
-set ring [lipod::bench::ring_devices str]
+if {$mode eq "dc"} {
+    set fields [lipod::bench::dc_stress_then_measure $t_stress $t_meas]
+    set ring   [lipod::bench::dc_devices str]
+} else {
+    set fields [lipod::bench::stress_then_measure $t_stress $t_meas]
+    set ring   [lipod::bench::ring_devices str]
+}
+set deck [lipod::bench::write_deck "lipod shift $mode" $fields]
 set devices [dict get $ring devices]
 set totals [dict get $ring totals]
 lipod::bench::figure aged_nfets [dict get $totals nfet_count]

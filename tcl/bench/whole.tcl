@@ -6,8 +6,8 @@ lappend auto_path [file dirname [file dirname [file normalize [info script]]]]
 package require lipod
 
 set mode [lindex $argv 0]
-if {$mode ni {function meas_time power powerdown}} {
-    error "usage: whole.tcl function|meas_time|power|powerdown"
+if {$mode ni {function meas_time power powerdown dc_hold dc_meas_time}} {
+    error "usage: whole.tcl function|meas_time|power|powerdown|dc_hold|dc_meas_time"
 }
 set corner [lipod::bench::corner]
 set vdd    [dict get $corner vdd]
@@ -23,11 +23,37 @@ set t_off    {}
 if {$mode eq "powerdown"} {
     set t_off 60e-9
 }
-set fields [lipod::bench::stress_then_measure $t_stress $t_meas $t_off]
+if {$mode eq "dc_hold"} {
+    set t_meas 1
+}
+if {[string match dc_* $mode]} {
+    set fields [lipod::bench::dc_stress_then_measure $t_stress $t_meas $t_off]
+} else {
+    set fields [lipod::bench::stress_then_measure $t_stress $t_meas $t_off]
+}
 set deck [lipod::bench::write_deck "lipod $mode" $fields]
 
+# stress-ring nodes and their levels in DC stress
+set held {
+    xdut.xcore.xring_str_ring0 ring0
+    xdut.xcore.xring_str_ring1 ring1
+    xdut.xcore.xring_str_ring2 ring2
+    xdut.xcore.tap_str         tap
+    xdut.xcore.xring_str_ring4 ring4
+    xdut.xcore.xring_str_ring5 ring5
+    xdut.xcore.xring_str_ring6 ring6
+    xdut.str_out               out_a
+    xdut.str_dummy             out_b
+}
+set stack xdut.xcore.xring_str_nand_stack
+
 lipod::bench::open_session $deck
-lipod::bench::command "save [lipod::bench::ring_vectors] v(xdut.xcore.vring_ref) v(done) v(ovf) v(n0) v(n1) v(n2) v(n3) v(n4) v(n5) v(n6) v(n7) i(vvdd) i(vvstress)"
+if {$mode eq "dc_hold"} {
+    set nodes [concat xdut.xcore.vring_str [dict keys $held] xdut.xcore.vring_ref $stack]
+    lipod::bench::command "save [join [lmap node $nodes {string cat v( $node )}]] i(vvdd) i(vvstress)"
+} else {
+    lipod::bench::command "save [lipod::bench::ring_vectors] v(xdut.xcore.vring_ref) v(done) v(ovf) v(n0) v(n1) v(n2) v(n3) v(n4) v(n5) v(n6) v(n7) i(vvdd) i(vvstress)"
+}
 
 namespace import lipod::bench::measure
 
@@ -46,6 +72,46 @@ if {$mode eq "powerdown"} {
     lipod::bench::figure i_vdd_ua     [expr {-$i_vdd * 1e6}]
     lipod::bench::figure i_vstress_ua [expr {-$i_vstress * 1e6}]
     lipod::bench::figure i_off_ua     [expr {abs($i_vdd) * 1e6 + abs($i_vstress) * 1e6}]
+    lipod::bench::cpu_figure
+    exit 0
+}
+
+# ----------------------------------------------------------------------------
+# DC hold
+# ----------------------------------------------------------------------------
+# meas never rises. Each held node is taken against its level over the last
+# 30 ns, a high node against the stress ring's rail sample by sample, and the
+# reference rail against vss. The NAND's stack node floats between two off
+# devices, so it is printed and not held.
+
+if {$mode eq "dc_hold"} {
+    set stop 100e-9
+    set from 70e-9
+    lipod::bench::command "tran $lipod::bench::step $stop"
+    set file [file join [dict get $corner dir] hold.txt]
+    lipod::bench::command "wrdata $file [join [lmap node [lrange $nodes 0 end-1] {string cat v( $node )}]]"
+
+    set names  [concat [dict keys $held] xdut.xcore.vring_ref]
+    set levels [lmap local [concat [dict values $held] en] { dict get $::lipod::dc_levels $local }]
+    set distances [lipod::hold_distances $file $names $levels $from]
+    set rail_ref [dict get $distances xdut.xcore.vring_ref]
+    set worst [lindex [lipod::worst_node [dict remove $distances xdut.xcore.vring_ref]] 1]
+
+    set rail_str  [measure "avg v(xdut.xcore.vring_str) from=$from to=$stop" rail_str]
+    set v_stack   [measure "avg v($stack) from=$from to=$stop" v_stack]
+    set i_vstress [measure "avg i(vvstress) from=$from to=$stop" i_vstress]
+    set i_vdd     [measure "avg i(vvdd) from=$from to=$stop" i_vdd]
+    lipod::bench::close_session
+
+    foreach {node local} $held {
+        lipod::bench::figure hold_${local}_mv [expr {[dict get $distances $node] * 1e3}]
+    }
+    lipod::bench::figure hold_mv      [expr {$worst * 1e3}]
+    lipod::bench::figure stack_mv     [expr {$v_stack * 1e3}]
+    lipod::bench::figure rail_str_mv  [expr {$rail_str * 1e3}]
+    lipod::bench::figure ref_rail_mv  [expr {$rail_ref * 1e3}]
+    lipod::bench::figure i_vstress_ua [expr {-$i_vstress * 1e6}]
+    lipod::bench::figure i_vdd_ua     [expr {-$i_vdd * 1e6}]
     lipod::bench::cpu_figure
     exit 0
 }
@@ -99,9 +165,11 @@ switch -- $mode {
         lipod::bench::figure count_error [expr {abs($count - $n_periods)}]
         lipod::bench::figure startup_ns  [expr {(max($fourth_ref, $fourth_str) - $t_meas) * 1e9}]
     }
-    meas_time {
-        lipod::bench::figure ref_rail_mv [expr {$rail_ref * 1e3}]
-        lipod::bench::figure t_valid_us  [expr {($t_done - $t_meas) * 1e6}]
+    meas_time - dc_meas_time {
+        set before [lipod::bench::_before [lipod::bench::_after [dict get $run edges_stress] [expr {$t_meas - 8e-9}]] $t_meas]
+        lipod::bench::figure stress_edges [llength $before]
+        lipod::bench::figure ref_rail_mv  [expr {$rail_ref * 1e3}]
+        lipod::bench::figure t_valid_us   [expr {($t_done - $t_meas) * 1e6}]
     }
     power {
         set vstress [dict get $corner vstress]
