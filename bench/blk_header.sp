@@ -27,13 +27,15 @@ vstress_src stress_src 0 pwl
 vmeas_src   meas_src   0 pwl
 + 0 0  220n 0  220.1n {vdd_nom}  520n {vdd_nom}  520.1n 0
 + 620n 0  620.1n {vdd_nom}  820n {vdd_nom}  820.1n 0
+vdc_src     dc_src     0 dc 0
 rstress stress_src stress 1k
 rmeas   meas_src   meas   1k
+rdc     dc_src     dc     1k
 
 * ----------------------------------------------------------------------------
 * Header and ring load
 * ----------------------------------------------------------------------------
-xhdr vdd vstress stress meas vring en 0 lipod_header
+xhdr vdd vstress stress meas dc vring en 0 lipod_header
 
 * W 3.2 / 1.6: about 400 MHz and 0.35 mA at tt behind the header, 57 fF per node
 .subckt ring_inv a y vp vn

@@ -18,6 +18,8 @@ vstress_in stress_src 0 dc 0
 rstress_in stress_src stress 1k
 vmeas_in   meas_src   0 pwl(0 0 5n 0 5.1n {vdd})
 rmeas_in   meas_src   meas 1k
+vdc_in     dc_src     0 dc 0
+rdc_in     dc_src     dc 1k
 
 vt0 t0_src 0 dc {vdd}
 vt1 t1_src 0 dc {vdd}
@@ -34,7 +36,7 @@ rt4 t4_src t4 1k
 * Core and its loads
 * ----------------------------------------------------------------------------
 * Each output drives one clkbuf_1, the cell on the count logic's clock pin.
-xdut vdd vstress 0 stress meas t0 t1 t2 t3 t4 ref_a ref_b str_a str_b lipod_core
+xdut vdd vstress 0 stress meas dc t0 t1 t2 t3 t4 ref_a ref_b str_a str_b lipod_core
 
 vvload vdd_load 0 dc {vdd}
 xload_ref_a ref_a 0 0 vdd_load vdd_load load_ref_a sky130_fd_sc_hd__clkbuf_1

@@ -17,6 +17,8 @@ vstress_in stress_src 0 pwl(<STRESS>)
 rstress_in stress_src stress 1k
 vmeas_in   meas_src   0 pwl(<MEAS>)
 rmeas_in   meas_src   meas 1k
+vdc_in     dc_src     0 dc 0
+rdc_in     dc_src     dc 1k
 vrst_in    rst_src    0 pwl(0 0 2n 0 2.1n {vdd})
 rrst_in    rst_src    rst_n 1k
 
@@ -33,7 +35,7 @@ rt3 t3_src t3 1k
 rt4 t4_src t4 1k
 
 * device under test
-xdut vdd vstress 0 stress meas t0 t1 t2 t3 t4 clk_ref beat edge lipod_top
+xdut vdd vstress 0 stress meas dc t0 t1 t2 t3 t4 clk_ref beat edge lipod_top
 
 * logic input cells
 * They sit on a supply of their own, so the IP's power leaves them out.

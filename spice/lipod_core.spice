@@ -2,11 +2,11 @@
 * lipod_core.spice : reference and stress rings with headers and trim
 * ----------------------------------------------------------------------------
 
-.subckt lipod_core vdd vstress vss stress meas t0 t1 t2 t3 t4 ref_a ref_b str_a str_b
+.subckt lipod_core vdd vstress vss stress meas dc t0 t1 t2 t3 t4 ref_a ref_b str_a str_b
 
 * supply headers
-xhead_ref vdd vstress vss  meas vring_ref en_ref vss lipod_header
-xhead_str vdd vstress stress meas vring_str en_str vss lipod_header
+xhead_ref vdd vstress vss    meas vss vring_ref en_ref vss lipod_header
+xhead_str vdd vstress stress meas dc  vring_str en_str vss lipod_header
 
 * rings
 xring_ref vring_ref en_ref tap_ref ref_a ref_b vss lipod_ring

@@ -2,9 +2,9 @@
 * lipod_top.spice : core, beat detector and the count logic's pins
 * ----------------------------------------------------------------------------
 
-.subckt lipod_top vdd vstress vss stress meas t0 t1 t2 t3 t4 clk_ref beat edge
+.subckt lipod_top vdd vstress vss stress meas dc t0 t1 t2 t3 t4 clk_ref beat edge
 
-xcore vdd vstress vss stress meas t0 t1 t2 t3 t4 ref_out clk_ref str_out str_dummy lipod_core
+xcore vdd vstress vss stress meas dc t0 t1 t2 t3 t4 ref_out clk_ref str_out str_dummy lipod_core
 xbeat vdd str_out ref_out meas beat edge vss lipod_beat
 
 * dummy clock load

@@ -27,6 +27,9 @@ T {stress} -95 -26 0 0 0.2 0.2 {}
 B 5 -122.5 17.5 -117.5 22.5 {name=meas dir=in}
 L 7 -120 20 -100 20 {}
 T {meas} -95 14 0 0 0.2 0.2 {}
+B 5 -122.5 57.5 -117.5 62.5 {name=dc dir=in}
+L 7 -120 60 -100 60 {}
+T {dc} -95 54 0 0 0.2 0.2 {}
 B 5 117.5 -22.5 122.5 -17.5 {name=vring dir=out}
 L 7 100 -20 120 -20 {}
 T {vring} 95 -26 0 1 0.2 0.2 {}
