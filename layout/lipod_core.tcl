@@ -1100,8 +1100,10 @@ proc draw_header {} {
         {MNEN2    nfet      1  0.15  1  en_mid1        meas           en_mid2        vss}
         {MNEN3    nfet      1  0.15  1  en_mid2        gate_m_low     vss            vss}
         {MNEN4    nfet      1  0.15  1  en_mid1        stress_req     en_mid3        vss}
-        {MNEN5    nfet      1  0.15  1  en_mid3        gate_s_low     vss            vss}
+        {MNEN5    nfet      1  0.15  1  en_mid3        gate_s_low     en_mid4        vss}
+        {MNEN6    nfet      1  0.15  1  en_mid4        dc_b           vss            vss}
         {MNEN     nfet      1  0.15  1  en             en_b           vss            vss}
+        {MNDCB    nfet    0.5  0.15  1  dc_b           dc             vss            vss}
     }
     set logic_p {
         {MPOFF1   pfet      1  0.18  1  off_mid        stress         vdd            vdd}
@@ -1139,7 +1141,9 @@ proc draw_header {} {
         {MPEN3    pfet      1  0.18  1  en_mid_p       gate_m_low     vdd            vdd}
         {MPEN4    pfet      1  0.18  1  en_b           stress_req     en_mid_p       vdd}
         {MPEN5    pfet      1  0.18  1  en_b           gate_s_low     en_mid_p       vdd}
+        {MPEN6    pfet      1  0.18  1  en_b           dc_b           en_mid_p       vdd}
         {MPEN     pfet      2  0.18  1  en             en_b           vdd            vdd}
+        {MPDCB    pfet      1  0.18  1  dc_b           dc             vdd            vdd}
     }
     set shift_n {
         {MNLSM1   nfet   0.84  0.15  1  ls_m_a         sel_m          vss            vss}
@@ -1230,7 +1234,7 @@ proc draw_header {} {
     }
     set rail_width  3.0
     set mim_side    30
-    set ports       {vdd vstress stress meas vring en vss}
+    set ports       {vdd vstress stress meas dc vring en vss}
 
     rows::begin lipod_header
 
@@ -1262,8 +1266,8 @@ proc draw_header {} {
     set fixed [dict create vdd [list $hm_x 0.8] vstress [list $hs_x 0.8] \
         vring [list $rail_x 0.8] vss [list $vss_x 2.0]]
     set keep_out [list [list [expr {$hm_x - $ring_x - 1}] [expr {$hs_x + $ring_x + 1}]]]
-    rows::plan_spines 0.5 [expr {$right - 0.5}] $fixed {stress meas en vmax} \
-        [dict create stress $keep_out meas $keep_out en $keep_out]
+    rows::plan_spines 0.5 [expr {$right - 0.5}] $fixed {stress meas dc en vmax} \
+        [dict create stress $keep_out meas $keep_out dc $keep_out en $keep_out]
     rows::plan_channels
     set top [rows::stack 0]
     set y_top [expr {$top + $rows::rule(port_band)}]
@@ -1332,7 +1336,7 @@ proc draw_header {} {
         }
         set land [expr {$y_top - 1.0}]
         rows::reach $net $land
-        if {$net in {stress meas en vss}} {
+        if {$net in {stress meas dc en vss}} {
             rect metal2 $x1 [expr {$land - 0.3}] $x2 $y_top
         }
         set w [expr {min($x2 - $x1, [dict get $rows::spine($net) width]) - 0.1}]
@@ -1474,12 +1478,13 @@ set band_tracks {
     vring      feed
     meas       signal
     stress     signal
+    dc         signal
     vdd        supply
     vstress    supply
     vss        supply
 }
 
-set core_ports {vdd vstress vss stress meas t0 t1 t2 t3 t4 ref_a ref_b str_a str_b}
+set core_ports {vdd vstress vss stress meas dc t0 t1 t2 t3 t4 ref_a ref_b str_a str_b}
 
 # Port box of a placed cell whose y is multiplied by side
 proc placed_port {cell name x y side} {
@@ -1582,15 +1587,18 @@ proc draw_band {side plan vdd_y} {
     place lipod_header $header_x $header_at [expr {$side > 0 ? "v" : 0}]
     identify xhead_$ring
 
-    # Header drops; the reference header's stress input is tied to vss
+    # Header drops, with the reference header's stress and dc inputs on vss
     lassign $pair(en,$ring) en_x en_y
     set half [expr {$core(feed_width) / 2.0}]
     set ends [dict create en [list $en_x] vring [list [expr {$feed_x - $half}] [expr {$feed_x + $half}] $route_x] \
         meas [list [dict get $straps meas]] vdd [list [dict get $straps vdd]] \
         vstress [list [dict get $straps vstress]] vss [list [dict get $straps vss]]]
-    if {$side < 0} { dict set ends stress 0 }
-    foreach net {en vring meas stress vdd vstress vss} {
-        set target [expr {$net eq "stress" && $side > 0 ? "vss" : $net}]
+    if {$side < 0} {
+        dict set ends stress 0
+        dict set ends dc 0
+    }
+    foreach net {en vring meas stress dc vdd vstress vss} {
+        set target [expr {$net in {stress dc} && $side > 0 ? "vss" : $net}]
         lassign [placed_port lipod_header $net $header_x $header_at [expr {-$side}]] x1 y1 x2 y2
         lassign [dict get $tracks $target] track_y width
         rect metal2 $x1 [expr {$track_y - $side * ($width / 2.0 + 0.1)}] $x2 [expr {($y1 + $y2) / 2.0}]
@@ -1600,7 +1608,7 @@ proc draw_band {side plan vdd_y} {
     }
     dict for {net xs} $ends {
         lassign [dict get $tracks $net] track_y width
-        set x1 [expr {$net eq "stress" ? 0 : [tcl::mathfunc::min {*}$xs] - $core(band_end)}]
+        set x1 [expr {$net in {stress dc} ? 0 : [tcl::mathfunc::min {*}$xs] - $core(band_end)}]
         set x2 [expr {[tcl::mathfunc::max {*}$xs] + $core(band_end)}]
         rect metal3 $x1 [expr {$track_y - $width / 2.0}] $x2 [expr {$track_y + $width / 2.0}]
     }
@@ -1661,9 +1669,9 @@ proc draw_straps {plan ref str} {
                 set width [expr {$name eq "meas" ? 0.3 : $half}]
                 port_label $name $index metal4 [expr {$x - $width}] 3 [expr {$x + $width}] 4
             }
-            stress {
-                set y [lindex [dict get $str stress] 0]
-                port_label stress $index metal3 0 [expr {$y - 0.2}] 0.5 [expr {$y + 0.2}]
+            stress - dc {
+                set y [lindex [dict get $str $name] 0]
+                port_label $name $index metal3 0 [expr {$y - 0.2}] 0.5 [expr {$y + 0.2}]
             }
             t? {
                 lassign [placed_port lipod_trim $name $trim_x $trim_y 1] x1 y1 x2 y2
@@ -1744,6 +1752,7 @@ set core_pins {
     vss      inout      ground
     stress   input      signal
     meas     input      signal
+    dc       input      signal
     t0       input      signal
     t1       input      signal
     t2       input      signal
