@@ -128,6 +128,7 @@ The pins of lipod_top and the count logic are listed in the following table.
 | rst_n     | in        | power-on reset of the logic, asynchronous |
 | stress    | in        | stress mode, stress ring on vstress, reference clamped |
 | meas      | in        | measure mode, both rings on vdd, count runs |
+| dc        | in        | DC stress, holds the stress ring still in stress mode, static while stress is high |
 | t[4:0]    | in        | reference trim code, static during a measurement |
 | n[7:0]    | out       | latched count, held until the next measurement |
 | done      | out       | n valid, cleared when meas falls |
@@ -137,10 +138,13 @@ The pins of lipod_top and the count logic are listed in the following table.
 
 With stress and meas low both ring rails are clamped to vss and the detector
 is held in reset. In stress mode the stress ring runs from vstress while the
-reference rail stays clamped, so the reference stays fresh. When meas rises
-both rings run from vdd through identical headers. The logic releases its run
-reset on the reference clock, blanks the start-up edges, clears its counter on
-the first accepted beat edge and latches n on the second.
+reference rail stays clamped, so the reference stays fresh. With dc high the
+stress ring's enable stays low, so the ring stands still on vstress (DC
+stress). dc changes only while stress is low, and meas overrides it. When
+meas rises both rings run from vdd through identical headers. The logic
+releases its run reset on the reference clock, blanks the start-up edges,
+clears its counter on the first accepted beat edge and latches n on the
+second.
 
 Every rise or fall of the beat opens a 3-cycle window that covers its own
 bounce, and an edge inside it only restarts that window. A rise outside it
@@ -174,8 +178,8 @@ own message.
 The core is drawn by one Magic script, `layout/lipod_core.tcl`, which `make
 layout` runs in batch with the kit's magicrc. Devices come from the kit's
 own generators, and the script places them from small tables and draws
-every wire. The GDS is build output. The core measures 148.8 x 320.9 um,
-47,745 um2.
+every wire. The GDS is build output. The core measures 148.8 x 321.9 um,
+47,900 um2.
 
 ![Drawn core](doc/lipod_core_layout.png)
 
@@ -211,6 +215,7 @@ the following table.
 | vss      | inout     | ground | met4  | ground of the rings, clamps, shields and MIM bottom plates |
 | stress   | input     | signal | met3  | stress mode, stress ring on vstress |
 | meas     | input     | signal | met4  | measure mode, both rings on vdd |
+| dc       | input     | signal | met3  | DC stress, stress ring held still in stress mode |
 | t0 to t4 | input     | signal | met2  | reference trim code, t0 the lowest bit |
 | ref_a    | output    | signal | met2  | reference ring buffer, drives the detector's d |
 | ref_b    | output    | signal | met2  | reference ring buffer, clocks the count logic |
