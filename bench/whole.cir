@@ -17,7 +17,7 @@ vstress_in stress_src 0 pwl(<STRESS>)
 rstress_in stress_src stress 1k
 vmeas_in   meas_src   0 pwl(<MEAS>)
 rmeas_in   meas_src   meas 1k
-vdc_in     dc_src     0 dc 0
+vdc_in     dc_src     0 pwl(<DC>)
 rdc_in     dc_src     dc 1k
 vrst_in    rst_src    0 pwl(0 0 2n 0 2.1n {vdd})
 rrst_in    rst_src    rst_n 1k
