@@ -166,10 +166,8 @@ switch -- $mode {
         lipod::bench::figure startup_ns  [expr {(max($fourth_ref, $fourth_str) - $t_meas) * 1e9}]
     }
     meas_time - dc_meas_time {
-        set before [lipod::bench::_before [lipod::bench::_after [dict get $run edges_stress] [expr {$t_meas - 8e-9}]] $t_meas]
-        lipod::bench::figure stress_edges [llength $before]
-        lipod::bench::figure ref_rail_mv  [expr {$rail_ref * 1e3}]
-        lipod::bench::figure t_valid_us   [expr {($t_done - $t_meas) * 1e6}]
+        lipod::bench::figure ref_rail_mv [expr {$rail_ref * 1e3}]
+        lipod::bench::figure t_valid_us  [expr {($t_done - $t_meas) * 1e6}]
     }
     power {
         set vstress [dict get $corner vstress]
