@@ -366,6 +366,21 @@ afresh with each analysis, so N1 and N2 come from two transients. The
 sequence of measurements without a reset is covered by the logic
 testbench (`tb/lipod_count_tb.sv`) and by the logic bench around the model.
 
+DC stress has benches of its own. `whole.tcl dc_hold` enters DC stress from
+power-down and holds ring0 to ring6 of the stress ring, the tap and both
+buffer outputs at their static levels over the last 30 ns of a 100 ns run,
+each high node against the ring's rail sample by sample. The NAND's stack
+node floats between its two off devices, so it is printed with the vstress
+current and not held. `whole.tcl dc_meas_time` times the measurement from
+DC stress with dc still high, which meas must override. The shift bench in
+its dc mode ages only the stress-ring devices under gate bias with the
+enable low, an nfet with its gate high or a pfet with its gate low
+(`lipod::dc_stressed`), and holds that set against the same rule on the
+ring's schematic. The set is 6 nfets and 6 pfets, 38.24 um in all: the
+pfets of stages 2, 4 and 6 and the nfets of stages 1, 3 and 5, which set
+the period's shift, with the enable pfet, the NAND's ring-input nfet and
+four buffer devices.
+
 The benches set ngspice's `xtrtol` to 7. Any XSPICE device otherwise cuts
 trtol to 1, which doubles the time steps on the rings and, with a 30 ps
 step bound, comes no closer to a 5 ps reference run (N 46.47 against 46.34,
