@@ -90,6 +90,8 @@ vss         ground
 stress      in        stress mode, the stress ring runs from vstress
 meas        in        measure mode, both rings run from vdd and the count
                       runs, with priority over stress
+dc          in        DC stress, the stress ring stands still on vstress in
+                      stress mode, changed only while stress is low
 t[4:0]      in        reference trim code, held static during a measurement
                       (t0 switches one unit and t4 sixteen)
 rst_n       in        reset of the count logic, asynchronous, active low
@@ -120,23 +122,33 @@ edge        lipod_beat, second and fourth    lipod_count ``beat_edge``
 3.1 Modes
 ~~~~~~~~~
 
-The two mode pins select the state of each block as given in the following
-table.
+The three mode pins select the state of each block as given in the
+following table.
 
-====== ==== ======================== ====================== ==================================
-stress meas Stress ring              Reference ring         Detector and count logic
-====== ==== ======================== ====================== ==================================
-0      0    rail clamped to vss      rail clamped to vss    held in reset, n held
-1      0    runs from vstress        rail clamped to vss    held in reset, n held
-x      1    runs from vdd            runs from vdd          run, one count per rise of meas
-====== ==== ======================== ====================== ==================================
+====== ==== == ========================== ====================== ==================================
+stress meas dc Stress ring                Reference ring         Detector and count logic
+====== ==== == ========================== ====================== ==================================
+0      0    x  rail clamped to vss        rail clamped to vss    held in reset, n held
+1      0    0  runs from vstress (AC)     rail clamped to vss    held in reset, n held
+1      0    1  on vstress, enable low,    rail clamped to vss    held in reset, n held
+                standing still (DC)
+x      1    x  runs from vdd              runs from vdd          run, one count per rise of meas
+====== ==== == ========================== ====================== ==================================
 
 With both mode pins low the IP is powered down. Each header pair switches
 break-before-make, so vdd and vstress are never joined, and the clamp of a
 stopped ring releases before its header turns on. The off headers' gates
 and n-wells sit on the higher of the two rails, so no header conducts
 backwards when vstress is below vdd. Stress mode keeps the reference rail
-clamped, so the reference ring does not age.
+clamped, so the reference ring does not age. BTI recovers in each half
+cycle of AC stress, so DC stress ages about twice as much at low frequency
+("Process and Reliability Sensors for Nanoscale CMOS", Section 2,
+Figure 4). In DC stress ring0, ring2, ring4 and ring6 stand high and ring1,
+the tap and ring5 low, so the pfets of stages 2, 4 and 6 and the nfets of
+stages 1, 3 and 5 carry the full stress rail on their gates. dc enters
+both headers, which stay one cell (the reference header's dc is tied to
+vss). dc may change only while stress is low, and meas overrides it, so a
+measurement after DC stress starts the ring as after AC stress.
 
 3.2 Reset
 ~~~~~~~~~

@@ -136,6 +136,16 @@ The pins of lipod_top and the count logic are listed in the following table.
 
 ## 4. Operation
 
+The mode pins set the state of each block as listed in the following
+table.
+
+| stress | meas | dc | Stress ring | Reference ring | Detector and logic |
+|--------|------|----|-------------|----------------|--------------------|
+| 0 | 0 | x | clamped | clamped | reset |
+| 1 | 0 | 0 | oscillating from vstress (AC stress) | clamped | reset |
+| 1 | 0 | 1 | on vstress, enable low, standing still (DC stress) | clamped | reset |
+| x | 1 | x | on from vdd | on from vdd | run |
+
 With stress and meas low both ring rails are clamped to vss and the detector
 is held in reset. In stress mode the stress ring runs from vstress while the
 reference rail stays clamped, so the reference stays fresh. With dc high the
