@@ -10,9 +10,9 @@ review of the first cut, R21 to R24 from a review of the revised plan,
 R25 and R26 from the logic's flow and its bench around the model, R27 to
 R29 to R32 from a review of the drawn core, R33 to R36 from a review of
 the plan for the interleaved pair, R37, R38 and R44 from a review of the
-interleaved core, and R43 from a review of the plan for the views. The
-review of that plan also found R39 to R42, which belong to the DC stress
-mode and the array of stress rings, not built yet.
+interleaved core, and R39 to R43 from a review of the plan for the modes,
+the views and the array. R39 and R40 belong to the array of stress rings,
+which is later work.
 
 1. Findings
 -----------
@@ -364,6 +364,43 @@ The findings are listed in the following table.
      - low
      - The row gives the figure of the run it follows.
      - ``signoff/pending`` against the CI run's note
+   * - R39
+     - Neighbour rings of the array left in AC stress while one ring is
+       measured would draw about 4.3 mW at tt beside the measured pair,
+       against the 2 mW power row, and pull it.
+     - high
+     - Rings not selected stand clamped while meas is high (meas and sel
+       gate each stress header's request), with a power row on the array
+       at tt.
+     - not built: the array of stress rings is later work
+   * - R40
+     - The array's rows as first listed would add about 36 minutes to CI
+       (pulling of every neighbour at every corner, a trim of each ring,
+       isolation at every corner).
+     - medium
+     - CI keeps the array's function per ring and its power at tt and one
+       ring's rows at every corner; isolation, each ring's trim, the
+       neighbours' pulling and the gradient are recorded make targets.
+     - not built: the array of stress rings is later work
+   * - R41
+     - DC aging as first written held 7 devices, where 6 nfets and 6
+       pfets of the ring stand under gate bias with the enable low
+       (buffer devices and the NAND's ring-input nfet among them), so the
+       bench's own count check would fail.
+     - medium
+     - The DC-aged set is found by connectivity and static gate level and
+       held against the count that the same rule gives on the ring's
+       schematic; the six loop devices set the shift.
+     - row ``dc_resolution`` (shift bench in its dc mode, every corner);
+       tests of ``lipod::dc_stressed`` in ``tests/dc.test``
+   * - R42
+     - The NAND's stack node floats between two off devices in DC stress,
+       so a row holding every stress-ring node within 50 mV would fail by
+       construction.
+     - medium
+     - The row holds ring0 to ring6, the tap and the buffer outputs, and
+       the stack node is printed.
+     - row ``dc_hold`` at every corner; fault ``dc_tied_low``
    * - R43
      - LEF views named with the top level's pins would not match the drawn
        cells, whose ports differ, and lipod_top has no layout.
