@@ -92,7 +92,7 @@ if {$mode eq "dc_hold"} {
     lipod::bench::command "wrdata $file [join [lmap node [lrange $nodes 0 end-1] {string cat v( $node )}]]"
 
     set names  [concat [dict keys $held] xdut.xcore.vring_ref]
-    set levels [lmap local [concat [dict values $held] en] { dict get $::lipod::dc_levels $local }]
+    set levels [concat [lmap local [dict values $held] { dict get $::lipod::dc_levels $local }] 0]
     set distances [lipod::hold_distances $file $names $levels $from]
     set rail_ref [dict get $distances xdut.xcore.vring_ref]
     set worst [lindex [lipod::worst_node [dict remove $distances xdut.xcore.vring_ref]] 1]
