@@ -412,7 +412,7 @@ way.
 ------------------
 
 The core is drawn by one Magic script (layout/lipod_core.tcl) from the
-kit's own device generators. It measures 148.8 x 320.9 um (47,745 um2).
+kit's own device generators. It measures 148.8 x 321.9 um (47,900 um2).
 The layout is shown in the figure below.
 
 .. figure:: lipod_core_layout.png
@@ -447,7 +447,10 @@ DRC in KLayout and in Magic and LVS against a flat schematic built from
 the leaf netlists without estimated wire loads. signoff/lipod_core.toml
 adds the reference ring's floor at code 31, the pulling of the rings at
 code 0 and the extracted capacitance between the two rings, and
-signoff/lipod_beat.toml the detector's clock-to-output delay at ss.
+signoff/lipod_beat.toml the detector's clock-to-output delay at ss. Magic
+writes a LEF abstract of each block in ``make layout``, in the block's own
+port names and order, and the LEFs are committed under lef/ and held
+equal to the built ones.
 Extraction gives 14 to 36 fF of wiring on each ring node and 18 fF on the
 detector's clk line, so the rings run slower than their schematic, while
 the counts hardly move because both rings carry the same wiring (`What
