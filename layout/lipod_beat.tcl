@@ -457,12 +457,7 @@ set beat_pins {
 # Run
 # ----------------------------------------------------------------------------
 
-units internal
-snap internal
-drc off
-set out [expr {[info exists env(LIPOD_LAYOUT_DIR)] ? $env(LIPOD_LAYOUT_DIR) : "build/layout"}]
-set lef_out [expr {[info exists env(LIPOD_LEF_DIR)] ? $env(LIPOD_LEF_DIR) : "build/lef"}]
-file mkdir $out
+lassign [begin_layout] out lef_out
 
 draw_beat
 load lipod_beat

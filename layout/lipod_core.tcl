@@ -1768,13 +1768,8 @@ set core_pins {
 # Run
 # ----------------------------------------------------------------------------
 
-units internal
-snap internal
-drc off
 set top [expr {[info exists env(LIPOD_LAYOUT_CELL)] ? $env(LIPOD_LAYOUT_CELL) : "lipod_core"}]
-set out [expr {[info exists env(LIPOD_LAYOUT_DIR)] ? $env(LIPOD_LAYOUT_DIR) : "build/layout"}]
-set lef_out [expr {[info exists env(LIPOD_LEF_DIR)] ? $env(LIPOD_LEF_DIR) : "build/lef"}]
-file mkdir $out
+lassign [begin_layout] out lef_out
 
 draw_core
 load $top

@@ -146,3 +146,19 @@ proc write_lef {cell path script pins} {
     puts -nonewline $channel $text
     close $channel
 }
+
+# ----------------------------------------------------------------------------
+# Batch run
+# ----------------------------------------------------------------------------
+# LIPOD_LAYOUT_DIR and LIPOD_LEF_DIR can move the output folders.
+
+proc begin_layout {} {
+    global env
+    units internal
+    snap internal
+    drc off
+    set out [expr {[info exists env(LIPOD_LAYOUT_DIR)] ? $env(LIPOD_LAYOUT_DIR) : "build/layout"}]
+    set lef [expr {[info exists env(LIPOD_LEF_DIR)] ? $env(LIPOD_LEF_DIR) : "build/lef"}]
+    file mkdir $out
+    return [list $out $lef]
+}
