@@ -49,57 +49,57 @@ The blocks are placed in the files listed in the following table.
 
 Every transistor figure is after trim and comes from the whole circuit
 with both drawn blocks, the core and the detector, as their extracted
-netlists. "CI run 1035728" is the clean-clone run of `.ci/run` on commit 1035728
+netlists. "CI run d5fcca6" is the clean-clone run of `.ci/run` on commit d5fcca6
 (2026-12-25, empty HOME, alone on the machine), which gave SIGNOFF PASS on
 `signoff/lipod.toml` (28 of 28 rows, 4 faults, the two stretch rows
 printed), on `signoff/lipod_core.toml` and on `signoff/lipod_beat.toml`.
 The DC rows are rows of the project, beyond the specification.
 `doc/extraction.rst` sets the figures of the run before the DC stress
 mode (CI run 534cfe4) against the schematic, and `doc/datasheet.rst`
-gives every row at each corner of CI run 1035728.
+gives every row at each corner of CI run d5fcca6.
 
 | Row | Limit | Figure (worst) | Run |
 |-----|-------|----------------|-----|
-| function_typical | at most 1.5 counts | 0.69 counts at tt | extracted, CI run 1035728 |
-| function | at most 1.5 counts | 0.69 counts (tt); 0.31 (ss), 0.01 (ff) | extracted, CI run 1035728 |
-| startup | at most 50 ns | 23.3 ns (ss) | extracted, CI run 1035728 |
-| ref_slowest | at least 200 MHz | 213.3 MHz (ss, 105 C, 1.71 V, code 31) | extracted, CI run 1035728 |
-| counter_clock | at least 0 % | 7.86 % (ff, -20 C, 1.89 V) | extracted, CI run 1035728 |
-| counter_clock_passives | at least 0 % | 8.49 % (ss with low MIM, -20 C, 1.89 V, against 2.70 ns) | extracted, CI run 1035728 |
-| resolution | at least 4 counts | 7 counts (tt and ss, 0.1 % shift); 10 (ff) | extracted, CI run 1035728 |
-| accuracy_1pct | at most 0.08 points | 0.020 points (ff, 1 %) | extracted, CI run 1035728 |
-| accuracy_3pct | at most 0.3 points | 0.130 points (tt, 3 %) | extracted, CI run 1035728 |
-| zero_shift | at most 15 % | 7.08 % (ff, 105 C, 1.89 V) | extracted, CI run 1035728 |
-| trim | 90 to 110 counts | 90.05 to 99.59 counts over 30 samples (worst ss sample 1) | extracted, CI run 1035728 |
-| meas_time | at most 1.5 us | 0.821 us (ss, -20 C, 1.71 V) | extracted, CI run 1035728 |
-| power | at most 2 mW | 1.600 mW (tt) | extracted, CI run 1035728 |
-| model_agreement | at most 4 counts | 0.69 counts (ff); 0.50 (ss), 0.03 (tt) | model against the extracted blocks, CI run 1035728 |
-| model_agreement_range | at most 4 counts | 1.68 counts (tt); 0.50 (ss), 1.15 (ff), worst of the four supply and temperature ends | model against the extracted blocks, CI run 1035728 |
-| model_accuracy_1pct | at most 0.08 points | 0.027 points (ss) | model, CI run 1035728 |
-| model_accuracy_3pct | at most 0.3 points | 0.114 points (tt) | model, CI run 1035728 |
-| logic_bench | 0 failed checks | 0 | RTL and model in Icarus, CI run 1035728 |
-| logic_reset | 0 unknown outputs | 0 | RTL in Icarus, CI run 1035728 |
-| logic_setup | at least 0 ns | 0.132 ns (ss pairing) | routed logic, CI run 1035728 |
-| logic_hold | at least 0 ns | 0.155 ns (ff pairing) | routed logic, CI run 1035728 |
-| logic_pulse | at least 0 ns | 0.529 ns (ss pairing) | routed logic, CI run 1035728 |
-| logic_route | 0 violations | 0 DRC markers, 0 opens, 0 antenna violations | routed logic, CI run 1035728 |
-| dc_hold | at most 50 mV | 0.26 mV (ff); 0.003 (tt, ss) | extracted, CI run 1035728 |
-| dc_ref_clamped | at most 50 mV | 0.013 mV (ff) | extracted, CI run 1035728 |
-| dc_meas_time | at most 1.5 us | 0.628 us (ss, 105 C, 1.71 V) | extracted, CI run 1035728 |
-| dc_resolution | at least 4 counts | 7 counts (ss, 0.1 % shift); 8 (tt), 10 (ff) | extracted, CI run 1035728 |
-| powerdown (stretch) | at most 10 uA | 1.48 uA (ff, 105 C, 1.89 V) | extracted, CI run 1035728 |
-| repeatability (stretch) | at most 1 count | **missed**: 1.47 counts (ss), 1.38 (ff), 1.32 (tt); estimate from .noise | extracted, CI run 1035728 |
-| core alone, ref_floor | at least 200 MHz | 230.6 MHz (ss); 300.1 (tt), 367.0 (ff) | extracted, `signoff/lipod_core.toml`, CI run 1035728 |
-| core alone, pulling | at most 100 ppm | 18.6 ppm (ff); 18.1 (tt), 16.8 (ss) | extracted, `signoff/lipod_core.toml`, CI run 1035728 |
-| core alone, ring_coupling | at most 0.01 fF | 0 fF | extracted, `signoff/lipod_core.toml`, CI run 1035728 |
-| core DRC, LVS and LEF | zero errors, match | DRC clean in KLayout and Magic, LVS matched (463 devices), LEF true of the layout | `signoff/lipod_core.toml`, CI run 1035728 |
-| detector alone, clock_to_output | at most 830 ps | 725 ps (ss, clk to edge; 582 ps to beat) | extracted, `signoff/lipod_beat.toml`, CI run 1035728 |
-| detector DRC, LVS and LEF | zero errors, match | DRC clean in KLayout and Magic, LVS matched (72 devices), LEF true of the layout | `signoff/lipod_beat.toml`, CI run 1035728 |
+| function_typical | at most 1.5 counts | 0.69 counts at tt | extracted, CI run d5fcca6 |
+| function | at most 1.5 counts | 0.69 counts (tt); 0.31 (ss), 0.01 (ff) | extracted, CI run d5fcca6 |
+| startup | at most 50 ns | 23.3 ns (ss) | extracted, CI run d5fcca6 |
+| ref_slowest | at least 200 MHz | 213.3 MHz (ss, 105 C, 1.71 V, code 31) | extracted, CI run d5fcca6 |
+| counter_clock | at least 0 % | 7.86 % (ff, -20 C, 1.89 V) | extracted, CI run d5fcca6 |
+| counter_clock_passives | at least 0 % | 8.49 % (ss with low MIM, -20 C, 1.89 V, against 2.70 ns) | extracted, CI run d5fcca6 |
+| resolution | at least 4 counts | 7 counts (tt and ss, 0.1 % shift); 10 (ff) | extracted, CI run d5fcca6 |
+| accuracy_1pct | at most 0.08 points | 0.020 points (ff, 1 %) | extracted, CI run d5fcca6 |
+| accuracy_3pct | at most 0.3 points | 0.130 points (tt, 3 %) | extracted, CI run d5fcca6 |
+| zero_shift | at most 15 % | 7.08 % (ff, 105 C, 1.89 V) | extracted, CI run d5fcca6 |
+| trim | 90 to 110 counts | 90.05 to 99.59 counts over 30 samples (worst ss sample 1) | extracted, CI run d5fcca6 |
+| meas_time | at most 1.5 us | 0.821 us (ss, -20 C, 1.71 V) | extracted, CI run d5fcca6 |
+| power | at most 2 mW | 1.600 mW (tt) | extracted, CI run d5fcca6 |
+| model_agreement | at most 4 counts | 0.69 counts (ff); 0.50 (ss), 0.03 (tt) | model against the extracted blocks, CI run d5fcca6 |
+| model_agreement_range | at most 4 counts | 1.68 counts (tt); 0.50 (ss), 1.15 (ff), worst of the four supply and temperature ends | model against the extracted blocks, CI run d5fcca6 |
+| model_accuracy_1pct | at most 0.08 points | 0.027 points (ss) | model, CI run d5fcca6 |
+| model_accuracy_3pct | at most 0.3 points | 0.114 points (tt) | model, CI run d5fcca6 |
+| logic_bench | 0 failed checks | 0 | RTL and model in Icarus, CI run d5fcca6 |
+| logic_reset | 0 unknown outputs | 0 | RTL in Icarus, CI run d5fcca6 |
+| logic_setup | at least 0 ns | 0.132 ns (ss pairing) | routed logic, CI run d5fcca6 |
+| logic_hold | at least 0 ns | 0.155 ns (ff pairing) | routed logic, CI run d5fcca6 |
+| logic_pulse | at least 0 ns | 0.529 ns (ss pairing) | routed logic, CI run d5fcca6 |
+| logic_route | 0 violations | 0 DRC markers, 0 opens, 0 antenna violations | routed logic, CI run d5fcca6 |
+| dc_hold | at most 50 mV | 0.26 mV (ff); 0.003 (tt, ss) | extracted, CI run d5fcca6 |
+| dc_ref_clamped | at most 50 mV | 0.013 mV (ff) | extracted, CI run d5fcca6 |
+| dc_meas_time | at most 1.5 us | 0.628 us (ss, 105 C, 1.71 V) | extracted, CI run d5fcca6 |
+| dc_resolution | at least 4 counts | 7 counts (ss, 0.1 % shift); 8 (tt), 10 (ff) | extracted, CI run d5fcca6 |
+| powerdown (stretch) | at most 10 uA | 1.48 uA (ff, 105 C, 1.89 V) | extracted, CI run d5fcca6 |
+| repeatability (stretch) | at most 1 count | **missed**: 1.47 counts (ss), 1.38 (ff), 1.32 (tt); estimate from .noise | extracted, CI run d5fcca6 |
+| core alone, ref_floor | at least 200 MHz | 230.6 MHz (ss); 300.1 (tt), 367.0 (ff) | extracted, `signoff/lipod_core.toml`, CI run d5fcca6 |
+| core alone, pulling | at most 100 ppm | 18.6 ppm (ff); 18.1 (tt), 16.8 (ss) | extracted, `signoff/lipod_core.toml`, CI run d5fcca6 |
+| core alone, ring_coupling | at most 0.01 fF | 0 fF | extracted, `signoff/lipod_core.toml`, CI run d5fcca6 |
+| core DRC, LVS and LEF | zero errors, match | DRC clean in KLayout and Magic, LVS matched (463 devices), LEF true of the layout | `signoff/lipod_core.toml`, CI run d5fcca6 |
+| detector alone, clock_to_output | at most 830 ps | 725 ps (ss, clk to edge; 582 ps to beat) | extracted, `signoff/lipod_beat.toml`, CI run d5fcca6 |
+| detector DRC, LVS and LEF | zero errors, match | DRC clean in KLayout and Magic, LVS matched (72 devices), LEF true of the layout | `signoff/lipod_beat.toml`, CI run d5fcca6 |
 
 The routed count logic has 164 standard cells (fill and tap cells left
 out), 2103 um2 of cell area in a 4817 um2 core. Its slack at each pairing
 of `spice/lipod_timing.spice`, with a 5 % derate and the detector's delays
-from its extracted netlist, is listed in the following table (CI run 1035728).
+from its extracted netlist, is listed in the following table (CI run d5fcca6).
 
 | Pairing | Liberty | Period | Setup slack | Hold slack | Pulse-width slack |
 |---------|---------|--------|-------------|------------|-------------------|
@@ -108,7 +108,7 @@ from its extracted netlist, is listed in the following table (CI run 1035728).
 
 In DC stress the stress ring draws 1.57 uA from vstress at ff (1.89 V,
 105 C, vstress 1.71 V), and the NAND's stack node floats at 1.23 to
-1.35 V, about 0.6 V below the stress rail (CI run 1035728, printed and not held).
+1.35 V, about 0.6 V below the stress rail (CI run d5fcca6, printed and not held).
 The trim bank gives 0.109 to 0.111 % a code at tt, 0.102 to 0.104 % at ss
 and 0.116 to 0.118 % at ff over the CI samples, a range of at least
 3.149 % (ss). The 30 mismatch samples at ss and at ff, run once outside
@@ -332,41 +332,41 @@ the Tcl tests (tcltest), the count logic's testbench in Icarus, and
 `make datasheet RUN=build/signoff/lipod LABEL="..."` then makes the
 datasheet's tables and plots from that run (gnuplot from Debian).
 
-The clean-clone CI run 1035728 took 2221 s of wall time on 8 cores, alone
+The clean-clone CI run d5fcca6 took 2152 s of wall time on 8 cores, alone
 on the machine, against the 30 minutes aimed at (CI run 534cfe4, before
 the DC stress mode, took 1842 s). The whole circuit's configuration runs
 at `-j 8` beside the two drawn blocks' configurations at `-j 3`, so every
-core stays busy until the end. Its rows took 1801 s and its four faults
-321 s, and the core alone ended within the rows' time.
+core stays busy until the end. Its rows took 1760 s and its four faults
+279 s, and the core alone ended within the rows' time.
 
 Every transistor bench prints its own CPU time as the figure `cpu_s`: the
 CPU seconds of the bench process and of every child it waited for, read
 from `/proc` because ngspice's `rusage` on these machines prints elapsed
 time under its CPU keywords. `make cpu RUN=build/signoff/lipod` sums them
 per bench and corner from a run's folder. The CPU seconds of each bench of
-`signoff/lipod.toml` in CI run 1035728 are listed in the following table.
+`signoff/lipod.toml` in CI run d5fcca6 are listed in the following table.
 The logic and flow benches run no transistors and are not timed.
 
 | Bench | Runs | tt | ss | ff | CPU s |
 |-------|------|----|----|----|-------|
-| shift | 9 | 1258 | 1324 | 1150 | 3731 |
-| trim | 30 | 615 | 698 | 723 | 2036 |
-| dc_shift | 3 | 341 | 419 | 337 | 1098 |
-| model | 3 | 348 | 330 | 377 | 1055 |
-| zero_shift | 12 | 336 | 328 | 323 | 986 |
-| function | 3 | 259 | 298 | 236 | 792 |
-| dc_meas_time | 2 | | 502 | | 502 |
-| meas_time | 2 | | 499 | | 499 |
-| ring | 12 | | 279 | 163 | 442 |
-| jitter | 3 | 85 | 81 | 93 | 259 |
-| power | 1 | 254 | | | 254 |
-| dc_hold | 3 | 24 | 25 | 18 | 67 |
-| powerdown | 1 | | | 49 | 49 |
-| Total | 84 | 3520 | 4783 | 3469 | 11771 |
+| shift | 9 | 1310 | 1398 | 1199 | 3907 |
+| trim | 30 | 670 | 605 | 640 | 1915 |
+| zero_shift | 12 | 313 | 322 | 404 | 1040 |
+| dc_shift | 3 | 312 | 344 | 310 | 966 |
+| function | 3 | 319 | 342 | 272 | 932 |
+| model | 3 | 346 | 281 | 305 | 931 |
+| ring | 12 | | 302 | 207 | 509 |
+| meas_time | 2 | | 449 | | 449 |
+| dc_meas_time | 2 | | 426 | | 426 |
+| power | 1 | 222 | | | 222 |
+| jitter | 3 | 74 | 59 | 80 | 213 |
+| dc_hold | 3 | 17 | 24 | 17 | 59 |
+| powerdown | 1 | | | 34 | 34 |
+| Total | 84 | 3584 | 4551 | 3469 | 11605 |
 
 The nine shift runs carry a third of it. Every bench finds its own trim
 code, so the run makes about 68 trim searches, 30 of them on the trim row.
-The DC stress mode added 1667 CPU seconds. The search's simulated time
+The DC stress mode added 1451 CPU seconds. The search's simulated time
 has not been cut yet (codes 0 and 31 in one transient, for example).
 
 ## 7. Verification
@@ -467,7 +467,7 @@ are in `doc/mismatch.rst`. The design review of the plan is kept in
 
 Items not met are listed in `signoff/pending`, which CI prints. Only the
 stretch row `repeatability` stands there, missed after three recorded
-attempts, at 1.32 to 1.47 counts in CI run 1035728, an estimate from
+attempts, at 1.32 to 1.47 counts in CI run d5fcca6, an estimate from
 .noise by `tcl/bench/jitter.tcl`
 (`doc/failures/ring_flicker_repeatability.rst`). Meeting it at N = 110
 would need about 2.3 times the ring power, beyond the power row.
