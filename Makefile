@@ -12,7 +12,7 @@ CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 
 .PHONY: all netlists cosim block odometer crossings test test-tcl test-rtl logic-reset logic-bench signoff clean
 
-all: netlists cosim layout flow
+all: netlists cosim layout flow routed
 
 # ----------------------------------------------------------------------------
 # Leaf cell netlists
@@ -208,6 +208,24 @@ FLOW_ODB   := $(FLOW_WORK)/results/sky130hd/lipod_count/base/6_final.odb
 .PHONY: flow flow-detector
 
 flow: $(FLOW_ODB)
+
+# The routed count logic on the kit's transistor netlists, with each net's
+# wire capacitance from the flow's SPEF, for the power bench. Its ports
+# follow bench/logic_routed.cir.
+
+FLOW_RESULTS := $(FLOW_WORK)/results/sky130hd/lipod_count/base
+ROUTED       := build/flow/lipod_count_routed.spice
+CELL_KIT     := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
+ROUTED_PORTS := clk_ref rst_n meas beat_edge beat n[0] n[1] n[2] n[3] n[4] n[5] n[6] n[7] done ovf
+
+.PHONY: routed
+
+routed: $(ROUTED)
+
+$(ROUTED): $(FLOW_ODB) tcl/routed_netlist.tcl
+	tclsh tcl/routed_netlist.tcl $(FLOW_RESULTS)/6_final.v $(FLOW_RESULTS)/6_final.spef \
+	    $(CELL_KIT)/spice/sky130_fd_sc_hd.spice $(CELL_KIT)/verilog/sky130_fd_sc_hd__blackbox.v \
+	    $@ lipod_count_routed "$(ROUTED_PORTS)"
 
 $(FLOW_ODB): rtl/lipod_count.sv spice/lipod_timing.spice $(wildcard flow/*.mk flow/*.sdc flow/*.tcl)
 	rm -rf $(FLOW_WORK)

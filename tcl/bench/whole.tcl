@@ -125,6 +125,18 @@ if {$mode eq "dc_hold"} {
 set trim  [lipod::bench::trim [expr {$t_meas + $settle + 40e-9}] [expr {$t_meas + $settle}]]
 set probe [lipod::bench::ring_count [expr {$t_meas + $settle + 40e-9}] [expr {$t_meas + $settle}] $vdd]
 set stop  [expr {$t_meas + 2.3 * [dict get $probe n] * [dict get $probe period_ref] + 60e-9}]
+
+# The power run takes the routed count logic on transistors, clocked by the
+# reference ring, in a deck of its own at the code that the search found.
+if {$mode eq "power"} {
+    lipod::bench::close_session
+    set fields [dict merge $fields [dict create <LOGIC> [lipod::bench::logic_fixture routed]]]
+    set deck [lipod::bench::write_deck "lipod $mode, routed count logic" $fields bench/whole.cir lipod_routed.sp]
+    lipod::bench::open_session $deck
+    lipod::bench::command "save [lipod::bench::ring_vectors] v(done) v(ovf) v(n0) v(n1) v(n2) v(n3) v(n4) v(n5) v(n6) v(n7) i(vvdd) i(vvstress) i(vvcount)"
+    lipod::bench::conditions $vdd [dict get $corner temp]
+    lipod::bench::set_code [dict get $trim code] $vdd
+}
 set run   [lipod::bench::ring_count $stop [expr {$t_meas + $settle}] $vdd {} 0 1]
 
 set result [lipod::bench::latched $vdd]
@@ -134,6 +146,9 @@ set rail_ref [measure "max v(xdut.xcore.vring_ref) from=[expr {$t_meas - 10e-9}]
 set p_from [expr {$t_meas + $settle}]
 set i_vdd     [measure "avg i(vvdd) from=$p_from to=$t_done" i_vdd]
 set i_vstress [measure "avg i(vvstress) from=$p_from to=$t_done" i_vstress]
+if {$mode eq "power"} {
+    set i_count [measure "avg i(vvcount) from=$p_from to=$t_done" i_count]
+}
 lipod::bench::close_session
 
 if {[dict get $result overflow]} {
@@ -170,10 +185,16 @@ switch -- $mode {
         lipod::bench::figure t_valid_us  [expr {($t_done - $t_meas) * 1e6}]
     }
     power {
-        set vstress [dict get $corner vstress]
+        # The analog blocks' rails and the count logic's supply, from 25 ns
+        # after meas rises to done; the input cells' supply is left out.
+        set vstress  [dict get $corner vstress]
+        set p_analog [expr {(abs($i_vdd) * $vdd + abs($i_vstress) * $vstress) * 1e3}]
+        set p_logic  [expr {abs($i_count) * $vdd * 1e3}]
         lipod::bench::figure p_vdd_mw     [expr {-$i_vdd * $vdd * 1e3}]
         lipod::bench::figure p_vstress_mw [expr {-$i_vstress * $vstress * 1e3}]
-        lipod::bench::figure p_measure_mw [expr {(abs($i_vdd) * $vdd + abs($i_vstress) * $vstress) * 1e3}]
+        lipod::bench::figure p_analog_mw  $p_analog
+        lipod::bench::figure p_logic_mw   $p_logic
+        lipod::bench::figure p_measure_mw [expr {$p_analog + $p_logic}]
     }
 }
 

@@ -9,6 +9,9 @@ namespace eval ::lipod::bench {
     variable corner {}
     variable step 30p
 
+    # sources at the supply of the count logic's side, set by logic_fixture
+    variable supplies {vvdd vvlogic}
+
     # ring nodes by reference and stress ring
     variable outputs {xdut.ref_out xdut.str_out}
     variable stages  {xdut.xcore.xring_ref_ring1 xdut.xcore.xring_str_ring1}
@@ -62,6 +65,12 @@ proc ::lipod::bench::write_deck {title fields {fixture bench/whole.cir} {name li
     set channel [open $path r]
     set text [read $channel]
     close $channel
+    if {![dict exists $fields <LOGIC>]} {
+        dict set fields <LOGIC> [logic_fixture cosim]
+    }
+    set text [string map [list <LOGIC> [dict get $fields <LOGIC>]] $text]
+    dict unset fields <LOGIC>
+    dict set fields <ROUTED> [file join $root build flow lipod_count_routed.spice]
     dict set fields <COSIM> [file join $root build cosim lipod_count_cosim.so]
     if {![dict exists $fields <DC>]} {
         dict set fields <DC> "0 0 1 0"
@@ -97,6 +106,23 @@ proc ::lipod::bench::write_deck {title fields {fixture bench/whole.cir} {name li
     puts $init "set num_threads=1\nset xtrtol=7\nset ngbehavior=hsa\nset ng_nomodcheck\nset norefvalue\nset numdgt=10"
     close $init
     return $deck
+}
+
+# The count logic for whole.cir's <LOGIC> field: cosim, the RTL in d_cosim,
+# or routed, the routed netlist on transistors with its own supply vvcount.
+
+proc ::lipod::bench::logic_fixture {kind} {
+    variable root
+    variable supplies
+    if {$kind ni {cosim routed}} {
+        error "lipod: count logic '$kind' is neither cosim nor routed" {} {LIPOD ARGS}
+    }
+    set path [file join $root bench logic_$kind.cir]
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set supplies [expr {$kind eq "routed" ? {vvdd vvlogic vvcount} : {vvdd vvlogic}}]
+    return $text
 }
 
 # Fixture fields for stress mode from t_stress, then measure mode from
@@ -244,9 +270,11 @@ proc ::lipod::bench::close_session {} {
 # ----------------------------------------------------------------------------
 
 proc ::lipod::bench::conditions {vdd temp} {
+    variable supplies
     command "option temp=$temp"
-    command "alter vvdd dc=$vdd"
-    command "alter vvlogic dc=$vdd"
+    foreach source $supplies {
+        command "alter $source dc=$vdd"
+    }
 }
 
 proc ::lipod::bench::set_code {code vdd} {
