@@ -146,15 +146,26 @@ if {[lsort $ports] ne [lsort $order]} {
 }
 set caps [read_spef $spef]
 
+# Two Verilog names that become one SPICE name would short two nets or
+# merge two instances, so every name is claimed once.
+proc claim {kind spice name} {
+    upvar #0 claimed claimed
+    if {[dict exists $claimed $kind $spice] && [dict get $claimed $kind $spice] ne $name} {
+        error "routed_netlist: ${kind}s [dict get $claimed $kind $spice] and $name both become $spice"
+    }
+    dict set claimed $kind $spice $name
+}
+
 set supplies {VPWR vpwr VPB vpwr VGND vgnd VNB vgnd}
 set lines {}
-set nets [dict create]
-foreach port $ports { dict set nets [node $port] $port }
+set claimed [dict create net {} instance {}]
+foreach port $ports { claim net [node $port] $port }
 foreach instance $instances {
     lassign $instance label cell connections
     if {![dict exists $cells $cell]} {
         error "routed_netlist: $label is a $cell, which is not in $cells_path"
     }
+    claim instance [node $label] $label
     set words [list "x[node $label]"]
     foreach pin [dict get $cells $cell] {
         if {[dict exists $supplies $pin]} {
@@ -167,10 +178,9 @@ foreach instance $instances {
         } else {
             set net [dict get $connections $pin]
             set spice [node $net]
-            if {[dict exists $nets $spice] && [dict get $nets $spice] ne [string trimleft $net \\]} {
-                error "routed_netlist: nets [dict get $nets $spice] and $net both become $spice"
+            if {$spice ni {vpwr vgnd}} {
+                claim net $spice [string trimleft $net \\]
             }
-            dict set nets $spice [string trimleft $net \\]
             lappend words $spice
         }
     }
@@ -185,12 +195,19 @@ foreach instance $instances {
 
 set loads {}
 set index 0
+set loaded [dict create]
 dict for {net farads} $caps {
     set spice [node $net]
-    if {![dict exists $nets $spice]} {
+    if {![dict exists $claimed net $spice]} {
         error "routed_netlist: the SPEF's net $net is not in $verilog"
     }
+    dict set loaded $spice 1
     lappend loads [format "c%d %s vgnd %.6g" [incr index] $spice $farads]
+}
+dict for {spice net} [dict get $claimed net] {
+    if {![dict exists $loaded $spice]} {
+        error "routed_netlist: net $net has no capacitance in $spef"
+    }
 }
 
 set channel [open $out w]

@@ -133,7 +133,7 @@ if {$mode eq "power"} {
     set fields [dict merge $fields [dict create <LOGIC> [lipod::bench::logic_fixture routed]]]
     set deck [lipod::bench::write_deck "lipod $mode, routed count logic" $fields bench/whole.cir lipod_routed.sp]
     lipod::bench::open_session $deck
-    lipod::bench::command "save [lipod::bench::ring_vectors] v(done) v(ovf) v(n0) v(n1) v(n2) v(n3) v(n4) v(n5) v(n6) v(n7) i(vvdd) i(vvstress) i(vvcount)"
+    lipod::bench::command "save [lipod::bench::ring_vectors] v(xdut.xcore.vring_ref) v(done) v(ovf) v(n0) v(n1) v(n2) v(n3) v(n4) v(n5) v(n6) v(n7) i(vvdd) i(vvstress) i(vvcount)"
     lipod::bench::conditions $vdd [dict get $corner temp]
     lipod::bench::set_code [dict get $trim code] $vdd
 }
