@@ -7,6 +7,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS    := lipod_ring lipod_trim lipod_header lipod_beat
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 COSIM    := build/cosim/lipod_count_cosim.so
+LOGIC    := rtl/lipod_count.sv sim/openroad_clkgate.v
 CONFIGS  := $(wildcard signoff/*.toml)
 CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 
@@ -34,9 +35,9 @@ build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym)
 
 cosim: $(COSIM)
 
-$(COSIM): rtl/lipod_count.sv sim/lipod_count_cosim.v
+$(COSIM): $(LOGIC) sim/lipod_count_cosim.v
 	@rm -rf build/cosim && mkdir -p build/cosim
-	cd build/cosim && ngspice vlnggen -- -Wall ../../sim/lipod_count_cosim.v ../../rtl/lipod_count.sv
+	cd build/cosim && ngspice vlnggen -- -Wall ../../sim/lipod_count_cosim.v $(LOGIC:%=../../%)
 	@test -s $@
 
 # ----------------------------------------------------------------------------
@@ -179,13 +180,13 @@ test-tcl:
 
 test-rtl:
 	@mkdir -p build/rtl
-	iverilog -g2012 -Wall -o build/rtl/lipod_count_tb.vvp rtl/lipod_count.sv tb/lipod_count_tb.sv
+	iverilog -g2012 -Wall -o build/rtl/lipod_count_tb.vvp $(LOGIC) tb/lipod_count_tb.sv
 	vvp -n build/rtl/lipod_count_tb.vvp | tee build/rtl/lipod_count_tb.log
 	@grep -q ' 0 failed' build/rtl/lipod_count_tb.log
 
 logic-reset:
 	@mkdir -p build/rtl
-	@iverilog -g2012 -o build/rtl/lipod_count_reset_tb.vvp rtl/lipod_count.sv tb/lipod_count_reset_tb.sv
+	@iverilog -g2012 -o build/rtl/lipod_count_reset_tb.vvp $(LOGIC) tb/lipod_count_reset_tb.sv
 	@vvp -n build/rtl/lipod_count_reset_tb.vvp
 
 # ----------------------------------------------------------------------------
@@ -260,7 +261,7 @@ MODEL_SOURCES := $(sort $(wildcard model/*.sv))
 logic-bench:
 	@mkdir -p build/rtl
 	@iverilog -g2012 -s lipod_logic_tb -o build/rtl/lipod_logic_tb.vvp \
-	    $(MODEL_SOURCES) rtl/lipod_count.sv tb/lipod_logic_tb.sv
+	    $(MODEL_SOURCES) $(LOGIC) tb/lipod_logic_tb.sv
 	@vvp -n build/rtl/lipod_logic_tb.vvp +params=tests/cases/logic_model.params
 
 # ----------------------------------------------------------------------------
@@ -269,7 +270,7 @@ logic-bench:
 # The model and its sweep testbench are held to Verilator's lint. The model
 # itself runs in Icarus inside the model bench (tcl/bench/model.tcl).
 
-MODEL_LINT_SOURCES := $(sort $(wildcard model/*.sv)) rtl/lipod_count.sv
+MODEL_LINT_SOURCES := $(sort $(wildcard model/*.sv)) $(LOGIC)
 
 .PHONY: model-lint
 

@@ -69,7 +69,8 @@ lipod_beat   TSPC sampler clocked by the stress ring, three more TSPC
 lipod_top    core, detector and a clkbuf_1 dummy load on the stress ring's
              second buffer, equal to the clock pin that the reference ring
              drives
-lipod_count  count logic in SystemVerilog, clocked by clk_ref
+lipod_count  count logic in SystemVerilog, clocked by clk_ref, with clock
+             gates on the windows and events and on the result registers
 ============ ================================================================
 
 The count logic runs with the transistor-level circuit in ngspice through
@@ -242,6 +243,9 @@ was simulated:
 * extracted core and detector: the whole circuit in ngspice, with the core
   and the detector as the extracted netlists of their layouts (capacitance
   only), and the count logic in d_cosim.
+* routed logic: the same, with the routed count logic on the kit's
+  transistor netlists and its wire capacitance from the flow's SPEF, its
+  supply counted in the row.
 * model: the real-number model around the same RTL (section 9).
 * RTL: the count logic alone in Icarus.
 * flow: the routed count logic timed in OpenSTA (section 7).

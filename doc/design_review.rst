@@ -10,8 +10,8 @@ review of the first cut, R21 to R24 from a review of the revised plan,
 R25 and R26 from the logic's flow and its bench around the model, R27 to
 R29 to R32 from a review of the drawn core, R33 to R36 from a review of
 the plan for the interleaved pair, R37, R38 and R44 from a review of the
-interleaved core, and R39 to R43 from a review of the plan for the modes,
-the views and the array. R39 and R40 belong to the array of stress rings,
+interleaved core, R39 to R43 from a review of the plan for the modes,
+the views and the array, and R45 from the power of the whole IP. R39 and R40 belong to the array of stress rings,
 which is later work.
 
 1. Findings
@@ -418,3 +418,10 @@ The findings are listed in the following table.
        twelve a ring).
      - tests ``nets-1`` to ``nets-3`` of ``tests/coupling.test``; row
        ``ring_coupling``
+   * - R45
+     - The power row counted the analog rails alone; the count logic in
+       d_cosim drew nothing.
+     - high
+     - The power bench runs the routed logic on transistors; a clkbuf_2
+       tree and clock gates cut its power.
+     - row ``power``

@@ -74,6 +74,9 @@ corner where it was taken.
      - 1.466 mW (tt)
      - 1.600 mW (tt)
 
+Both power figures are of the analog rails alone, as the power row was
+then measured; the row now adds the routed count logic.
+
 The two counter_clock rows fail on the schematic. They hold the fastest
 code-0 reference period above the period at which the count logic is
 timed, and that period was set from the extracted ring

@@ -10,6 +10,10 @@ export PLATFORM        = sky130hd
 export VERILOG_FILES   = $(LIPOD_ROOT)/rtl/lipod_count.sv
 export SDC_FILE        = $(LIPOD_ROOT)/flow/lipod_count.sdc
 
+# OPENROAD_CLKGATE becomes the platform's latch clock gate only with this
+# define; without it the flow's map file passes the clock straight through.
+export VERILOG_DEFINES = -D OPENROAD_CLKGATE
+
 # ----------------------------------------------------------------------------
 # Corners
 # ----------------------------------------------------------------------------
@@ -35,6 +39,13 @@ export PLACE_DENSITY      = 0.60
 export TNS_END_PERCENT    = 100
 export SETUP_SLACK_MARGIN = 0.05
 export HOLD_SLACK_MARGIN  = 0.05
+
+# The reference clock runs through every measurement, so its tree is built
+# from clkbuf_2 without dummy loads. The stock list gave five clkbuf_16 for
+# 49 sinks, which took about 0.2 mW of the count logic's 0.7 mW at tt.
+export CTS_ARGS = -buf_list sky130_fd_sc_hd__clkbuf_2 -sink_clustering_enable \
+                  -sink_clustering_size 50 -sink_clustering_max_diameter 200 \
+                  -dont_use_dummy_load -repair_clock_nets
 
 # The port delays count from the clk_ref port, not from the tree's mean
 # arrival, so the stock repair after the tree serves and the constraints

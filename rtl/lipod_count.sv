@@ -94,12 +94,14 @@ module lipod_count #(
     // counts as inside both windows.
 
     // Each window is a row of quiet cycles that fills with ones, so that it
-    // is open on one register bit.
+    // is open on one register bit. A full row only changes on an edge, so
+    // the rows are clocked only while one fills or an edge arrives.
 
     logic [SHORT-1:0] edge_quiet;
     logic [BLANK-1:0] rise_quiet;
     logic             edge_open, rise_open;
     logic             true_rise, true_fall, accept;
+    logic             clk_windows;
 
     assign edge_open = edge_quiet[SHORT-1];
     assign rise_open = rise_quiet[BLANK-1];
@@ -107,7 +109,13 @@ module lipod_count #(
     assign true_fall = fall & ~rise & edge_open;
     assign accept    = true_rise & rise_open;
 
-    always_ff @(posedge clk_ref or negedge running) begin
+    OPENROAD_CLKGATE windows_gate (
+        .CK  (clk_ref),
+        .E   (rise | fall | ~edge_open | ~rise_open),
+        .GCK (clk_windows)
+    );
+
+    always_ff @(posedge clk_windows or negedge running) begin
         if (!running) begin
             edge_quiet <= '0;
             rise_quiet <= '0;
@@ -136,7 +144,10 @@ module lipod_count #(
     assign counting = state[0];
     assign latched  = state[1];
 
-    always_ff @(posedge clk_ref or negedge running) begin
+    // Every event clears a window, so the windows' clock runs in the cycle
+    // after one and clears the event again.
+
+    always_ff @(posedge clk_windows or negedge running) begin
         if (!running) begin
             accepted <= 1'b0;
             restart  <= 1'b0;
@@ -224,9 +235,17 @@ module lipod_count #(
     // ------------------------------------------------------------------------
     // n is loaded a cycle after the closing event, from the count of that
     // cycle. It survives the end of a measurement and is cleared by rst_n
-    // alone.
+    // alone. The result registers are clocked only in the cycle that loads
+    // them.
 
     logic finish, finish_overflow;
+    logic clk_result;
+
+    OPENROAD_CLKGATE result_gate (
+        .CK  (clk_ref),
+        .E   (finish),
+        .GCK (clk_result)
+    );
 
     always_ff @(posedge clk_ref or negedge running) begin
         if (!running) begin
@@ -238,12 +257,12 @@ module lipod_count #(
         end
     end
 
-    always_ff @(posedge clk_ref or negedge rst_n) begin
+    always_ff @(posedge clk_result or negedge rst_n) begin
         if (!rst_n)      n <= '0;
         else if (finish) n <= count | {WIDTH{finish_overflow}};
     end
 
-    always_ff @(posedge clk_ref or negedge run_n) begin
+    always_ff @(posedge clk_result or negedge run_n) begin
         if (!run_n) begin
             done <= 1'b0;
             ovf  <= 1'b0;

@@ -19,6 +19,9 @@ namespace eval ::datasheet {
     }
     variable read_blocks {spec corner cell bench}
     variable cell_words  {lipod_core core lipod_beat detector}
+
+    # benches that run the routed count logic on transistors
+    variable routed_benches {power}
     variable leaveable   {model flow trim}
 
     # model bench figures
@@ -555,10 +558,12 @@ proc ::datasheet::bench_ran {run bench} {
 # cells is, so a drawn core with a detector schematic reads "extracted core,
 # schematic detector", and its netlist column must say so. With every cell
 # drawn, a command bench's row is marked "configured", because the bench
-# includes signoff's extracted netlists itself.
+# includes signoff's extracted netlists itself. The power bench adds the
+# routed count logic on transistors.
 
 proc ::datasheet::row_source {config row points} {
     variable cell_words
+    variable routed_benches
     set bench [dict get $row bench]
     switch -- $bench {
         model { return model }
@@ -590,12 +595,16 @@ proc ::datasheet::row_source {config row points} {
     }
 
     if {![llength $drawn]} {
-        return "schematic [join $plain { and }]"
+        set source "schematic [join $plain { and }]"
+    } elseif {![llength $plain]} {
+        set source "extracted [join $drawn { and }]"
+    } else {
+        set source "extracted [join $drawn { and }], schematic [join $plain { and }]"
     }
-    if {![llength $plain]} {
-        return "extracted [join $drawn { and }]"
+    if {$bench in $routed_benches} {
+        append source ", routed logic"
     }
-    return "extracted [join $drawn { and }], schematic [join $plain { and }]"
+    return $source
 }
 
 # ----------------------------------------------------------------------------

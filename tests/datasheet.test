@@ -177,13 +177,13 @@ test csv-2 {an open quote or a stray quote fails} -body {
 # Source of a row
 # ----------------------------------------------------------------------------
 
-proc source_case {beat_drawn netlists} {
+proc source_case {beat_drawn netlists {bench function}} {
     set beat [expr {$beat_drawn ? [dict create layout beat.gds] : [dict create schematic beat.spice]}]
     set config [dict create \
-        bench [dict create function [dict create cell {lipod_core lipod_beat}]] \
+        bench [dict create $bench [dict create cell {lipod_core lipod_beat}]] \
         cell  [dict create lipod_core [dict create layout core.gds] lipod_beat $beat]]
     set points [lmap netlist $netlists { list tt 0.2 $netlist }]
-    datasheet::row_source $config [dict create name function bench function] $points
+    datasheet::row_source $config [dict create name $bench bench $bench] $points
 }
 
 test source-1 {both cells drawn, marked configured or layout} -body {
@@ -198,6 +198,10 @@ test source-3 {a mark that the cells contradict fails, in either case} -body {
     list [catch {source_case 1 {configured schematic}} first] $first \
          [catch {source_case 0 {configured}} second] $second
 } -result {1 {datasheet: the run marks row function 'schematic' where its cells give 'layout or configured'} 1 {datasheet: the run marks row function 'configured' where its cells give 'schematic'}}
+
+test source-4 {the power row names the routed logic} -body {
+    source_case 1 {configured} power
+} -result {extracted core and detector, routed logic}
 
 test run-1 {the test run gives a file headed by its generator and run} -body {
     lassign $datasheet_good code text

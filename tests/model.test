@@ -351,7 +351,8 @@ proc run_model {params {vdd 1.8} {temp 27} {code 0}} {
     set image [file join $dir lipod_model_sweep.vvp]
     if {![file exists $image]} {
         set sources [lsort [glob -directory [file join $::root model] *.sv]]
-        lappend sources [file join $::root rtl lipod_count.sv] [file join $::root tb lipod_model_sweep_tb.sv]
+        lappend sources [file join $::root rtl lipod_count.sv] [file join $::root sim openroad_clkgate.v] \
+            [file join $::root tb lipod_model_sweep_tb.sv]
         exec iverilog -g2012 -Wno-timescale -s lipod_model_sweep_tb -o $image {*}$sources 2>@1
     }
     set out [file join $dir model_sweep_run.csv]

@@ -197,7 +197,8 @@ foreach tool {iverilog vvp} {
     }
 }
 set sources [lsort [glob -directory [file join $root model] *.sv]]
-lappend sources [file join $root rtl lipod_count.sv] [file join $root tb lipod_model_sweep_tb.sv]
+lappend sources [file join $root rtl lipod_count.sv] [file join $root sim openroad_clkgate.v] \
+    [file join $root tb lipod_model_sweep_tb.sv]
 set image [file join $dir lipod_model_sweep.vvp]
 if {[catch {exec iverilog -g2012 -Wno-timescale -s lipod_model_sweep_tb -o $image {*}$sources 2>@1} message]} {
     error "lipod: the model did not compile: $message" {} {LIPOD MODEL}

@@ -177,7 +177,12 @@ built for the ring's fastest clock: every path between registers is short
 (windows as rows of flip-flops, a counter in two 4-bit halves with a carry
 registered a cycle ahead, terminal count from registered flags of each
 half), and n is loaded a cycle after the closing edge, so done rises 4
-reference cycles after it.
+reference cycles after it. The reference clock runs through the whole
+measurement, so registers that hold still are clocked through the flow's
+clock gate (OPENROAD_CLKGATE, the kit's dlclkp latch gate). The windows and
+the registered events take the clock only while a window fills or an edge
+arrives, and the result registers (n, done, ovf) only in the cycle that
+loads them.
 
 Trim is set once at 1.8 V and 27 C. The search simulates codes 0 and 31,
 predicts the first code whose N reaches 90 from the ring gap 1/N, which the
@@ -374,8 +379,17 @@ has not been cut yet (codes 0 and 31 in one transient, for example).
 The benches are Tcl command benches that run the whole circuit, as
 transistors with the count logic in d_cosim, in one ngspice session per
 corner and sample (`tcl/bench/`). The core and the beat detector are
-simulated as their extracted netlists (capacitance only). One session keeps its mismatch sample across the trim
-search, because trim bits are bench sources changed with `alter`.
+simulated as their extracted netlists (capacitance only). One session keeps
+its mismatch sample across the trim search, because trim bits are bench
+sources changed with `alter`.
+
+The power bench finds the trim code in that session, then runs a second
+deck in which the routed count logic is on transistors: the flow's routed
+netlist on the kit's cell netlists, each net loaded with its total
+capacitance from the flow's SPEF (`make routed`, `tcl/routed_netlist.tcl`,
+`bench/logic_routed.cir`). The reference ring clocks it through the clock
+input cell, and its supply is counted with both analog rails from 25 ns
+after meas rises to done. The input cells stay on a supply of their own.
 
 Aging is a threshold shift added to the kit's own `delvto` of every device of
 the stress ring, positive on nfets and negative on pfets. signoff renumbers
@@ -437,8 +451,8 @@ routed design with its extracted parasitics in one OpenROAD session per
 pairing, each at its own period with a 5 % derate on cells and nets, and
 reads the detailed-route markers, opens and antenna violations. beat and
 edge are constrained from the detector's clock-to-output delay at the
-clk_ref port (0.22 to 0.86 ns at ss, 0.15 to 0.59 ns at ff, from the
-detector deck of `make flow-detector`), so the half-period path through
+clk_ref port (0.37 to 1.20 ns at ss, 0.24 to 0.79 ns at ff, from the
+detector deck of `make flow-detector` on the drawn detector), so the half-period path through
 the clock tree into the falling-edge first stage is timed for setup and
 hold.
 
