@@ -40,11 +40,13 @@ to done, outside CI) and the flow bench for timing:
    saved (0.430 mW without it) and was dropped. With clkbuf_2 and without
    the release gate the logic took 0.410 mW and closed.
 
-Two further tries missed timing and were not kept: the state and result
-registers on the windows' clock with full and finish added to its enable
-(setup -0.55 ns at ss), and the same registers on a gate of their own
-enabled by a register set a cycle ahead (setup -0.25 ns into the windows'
-gate and -0.18 ns into the new register, clkbuf_4).
+Four further tries missed setup at ss and were not kept: the state and
+result registers on the windows' clock with full and finish added to its
+enable (-0.55 ns), the same registers on a gate of their own enabled by a
+register set a cycle ahead (-0.25 ns into the windows' gate and -0.18 ns
+into the new register, clkbuf_4), the high half behind a gate enabled by
+a register that copies carry or restart (-0.19 ns), and the last-sample
+registers of the synchroniser on the windows' clock (-0.22 ns).
 
 Fix: the third attempt. The tree is clkbuf_2 without dummy loads
 (``flow/config.mk``), and the windows, the events and the result registers
