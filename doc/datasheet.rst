@@ -254,6 +254,12 @@ The row ``repeatability`` is an estimate from ``.noise`` of the ring
 devices and not a simulation of noise in time, which ngspice's transient
 does not have. Stretch rows are reported and gate nothing.
 
+The row ``power`` is averaged from 25 ns after meas rises to done, with
+the reference ring trimmed and clocking the count logic. In CI run de1d1d1
+it is 1.982 mW at tt, of which both rings, their headers and the detector
+take 1.600 mW and the count logic 0.382 mW. The logic's input cells are on
+a supply of their own and are left out.
+
 .. include:: datasheet_figures.rst
    :start-after: .. datasheet-electrical
    :end-before: .. datasheet-model

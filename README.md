@@ -49,66 +49,66 @@ The blocks are placed in the files listed in the following table.
 
 Every transistor figure is after trim and comes from the whole circuit
 with both drawn blocks, the core and the detector, as their extracted
-netlists. "CI run d5fcca6" is the clean-clone run of `.ci/run` on commit d5fcca6
+netlists. "CI run de1d1d1" is the clean-clone run of `.ci/run` on commit de1d1d1
 (2026-12-25, empty HOME, alone on the machine), which gave SIGNOFF PASS on
 `signoff/lipod.toml` (28 of 28 rows, 4 faults, the two stretch rows
 printed), on `signoff/lipod_core.toml` and on `signoff/lipod_beat.toml`.
 The DC rows are rows of the project, beyond the specification.
 `doc/extraction.rst` sets the figures of the run before the DC stress
 mode (CI run 534cfe4) against the schematic, and `doc/datasheet.rst`
-gives every row at each corner of CI run d5fcca6.
+gives every row at each corner of CI run de1d1d1.
 
 | Row | Limit | Figure (worst) | Run |
 |-----|-------|----------------|-----|
-| function_typical | at most 1.5 counts | 0.69 counts at tt | extracted, CI run d5fcca6 |
-| function | at most 1.5 counts | 0.69 counts (tt); 0.31 (ss), 0.01 (ff) | extracted, CI run d5fcca6 |
-| startup | at most 50 ns | 23.3 ns (ss) | extracted, CI run d5fcca6 |
-| ref_slowest | at least 200 MHz | 213.3 MHz (ss, 105 C, 1.71 V, code 31) | extracted, CI run d5fcca6 |
-| counter_clock | at least 0 % | 7.86 % (ff, -20 C, 1.89 V) | extracted, CI run d5fcca6 |
-| counter_clock_passives | at least 0 % | 8.49 % (ss with low MIM, -20 C, 1.89 V, against 2.70 ns) | extracted, CI run d5fcca6 |
-| resolution | at least 4 counts | 7 counts (tt and ss, 0.1 % shift); 10 (ff) | extracted, CI run d5fcca6 |
-| accuracy_1pct | at most 0.08 points | 0.020 points (ff, 1 %) | extracted, CI run d5fcca6 |
-| accuracy_3pct | at most 0.3 points | 0.130 points (tt, 3 %) | extracted, CI run d5fcca6 |
-| zero_shift | at most 15 % | 7.08 % (ff, 105 C, 1.89 V) | extracted, CI run d5fcca6 |
-| trim | 90 to 110 counts | 90.05 to 99.59 counts over 30 samples (worst ss sample 1) | extracted, CI run d5fcca6 |
-| meas_time | at most 1.5 us | 0.821 us (ss, -20 C, 1.71 V) | extracted, CI run d5fcca6 |
-| power | at most 2 mW | 1.600 mW (tt) | extracted, CI run d5fcca6 |
-| model_agreement | at most 4 counts | 0.69 counts (ff); 0.50 (ss), 0.03 (tt) | model against the extracted blocks, CI run d5fcca6 |
-| model_agreement_range | at most 4 counts | 1.68 counts (tt); 0.50 (ss), 1.15 (ff), worst of the four supply and temperature ends | model against the extracted blocks, CI run d5fcca6 |
-| model_accuracy_1pct | at most 0.08 points | 0.027 points (ss) | model, CI run d5fcca6 |
-| model_accuracy_3pct | at most 0.3 points | 0.114 points (tt) | model, CI run d5fcca6 |
-| logic_bench | 0 failed checks | 0 | RTL and model in Icarus, CI run d5fcca6 |
-| logic_reset | 0 unknown outputs | 0 | RTL in Icarus, CI run d5fcca6 |
-| logic_setup | at least 0 ns | 0.132 ns (ss pairing) | routed logic, CI run d5fcca6 |
-| logic_hold | at least 0 ns | 0.155 ns (ff pairing) | routed logic, CI run d5fcca6 |
-| logic_pulse | at least 0 ns | 0.529 ns (ss pairing) | routed logic, CI run d5fcca6 |
-| logic_route | 0 violations | 0 DRC markers, 0 opens, 0 antenna violations | routed logic, CI run d5fcca6 |
-| dc_hold | at most 50 mV | 0.26 mV (ff); 0.003 (tt, ss) | extracted, CI run d5fcca6 |
-| dc_ref_clamped | at most 50 mV | 0.013 mV (ff) | extracted, CI run d5fcca6 |
-| dc_meas_time | at most 1.5 us | 0.628 us (ss, 105 C, 1.71 V) | extracted, CI run d5fcca6 |
-| dc_resolution | at least 4 counts | 7 counts (ss, 0.1 % shift); 8 (tt), 10 (ff) | extracted, CI run d5fcca6 |
-| powerdown (stretch) | at most 10 uA | 1.48 uA (ff, 105 C, 1.89 V) | extracted, CI run d5fcca6 |
-| repeatability (stretch) | at most 1 count | **missed**: 1.47 counts (ss), 1.38 (ff), 1.32 (tt); estimate from .noise | extracted, CI run d5fcca6 |
-| core alone, ref_floor | at least 200 MHz | 230.6 MHz (ss); 300.1 (tt), 367.0 (ff) | extracted, `signoff/lipod_core.toml`, CI run d5fcca6 |
-| core alone, pulling | at most 100 ppm | 18.6 ppm (ff); 18.1 (tt), 16.8 (ss) | extracted, `signoff/lipod_core.toml`, CI run d5fcca6 |
-| core alone, ring_coupling | at most 0.01 fF | 0 fF | extracted, `signoff/lipod_core.toml`, CI run d5fcca6 |
-| core DRC, LVS and LEF | zero errors, match | DRC clean in KLayout and Magic, LVS matched (463 devices), LEF true of the layout | `signoff/lipod_core.toml`, CI run d5fcca6 |
-| detector alone, clock_to_output | at most 830 ps | 725 ps (ss, clk to edge; 582 ps to beat) | extracted, `signoff/lipod_beat.toml`, CI run d5fcca6 |
-| detector DRC, LVS and LEF | zero errors, match | DRC clean in KLayout and Magic, LVS matched (72 devices), LEF true of the layout | `signoff/lipod_beat.toml`, CI run d5fcca6 |
+| function_typical | at most 1.5 counts | 0.69 counts at tt | extracted, CI run de1d1d1 |
+| function | at most 1.5 counts | 0.69 counts (tt); 0.31 (ss), 0.01 (ff) | extracted, CI run de1d1d1 |
+| startup | at most 50 ns | 23.3 ns (ss) | extracted, CI run de1d1d1 |
+| ref_slowest | at least 200 MHz | 213.3 MHz (ss, 105 C, 1.71 V, code 31) | extracted, CI run de1d1d1 |
+| counter_clock | at least 0 % | 7.86 % (ff, -20 C, 1.89 V) | extracted, CI run de1d1d1 |
+| counter_clock_passives | at least 0 % | 8.49 % (ss with low MIM, -20 C, 1.89 V, against 2.70 ns) | extracted, CI run de1d1d1 |
+| resolution | at least 4 counts | 7 counts (tt and ss, 0.1 % shift); 10 (ff) | extracted, CI run de1d1d1 |
+| accuracy_1pct | at most 0.08 points | 0.020 points (ff, 1 %) | extracted, CI run de1d1d1 |
+| accuracy_3pct | at most 0.3 points | 0.130 points (tt, 3 %) | extracted, CI run de1d1d1 |
+| zero_shift | at most 15 % | 7.08 % (ff, 105 C, 1.89 V) | extracted, CI run de1d1d1 |
+| trim | 90 to 110 counts | 90.05 to 99.59 counts over 30 samples (worst ss sample 1) | extracted, CI run de1d1d1 |
+| meas_time | at most 1.5 us | 0.821 us (ss, -20 C, 1.71 V) | extracted, CI run de1d1d1 |
+| power | at most 2 mW | 1.982 mW (tt): 1.600 analog, 0.382 count logic | extracted, routed logic, CI run de1d1d1 |
+| model_agreement | at most 4 counts | 0.69 counts (ff); 0.50 (ss), 0.03 (tt) | model against the extracted blocks, CI run de1d1d1 |
+| model_agreement_range | at most 4 counts | 1.68 counts (tt); 0.50 (ss), 1.15 (ff), worst of the four supply and temperature ends | model against the extracted blocks, CI run de1d1d1 |
+| model_accuracy_1pct | at most 0.08 points | 0.027 points (ss) | model, CI run de1d1d1 |
+| model_accuracy_3pct | at most 0.3 points | 0.114 points (tt) | model, CI run de1d1d1 |
+| logic_bench | 0 failed checks | 0 | RTL and model in Icarus, CI run de1d1d1 |
+| logic_reset | 0 unknown outputs | 0 | RTL in Icarus, CI run de1d1d1 |
+| logic_setup | at least 0 ns | 0.069 ns (ss pairing) | routed logic, CI run de1d1d1 |
+| logic_hold | at least 0 ns | 0.067 ns (ss pairing) | routed logic, CI run de1d1d1 |
+| logic_pulse | at least 0 ns | 0.121 ns (ss pairing) | routed logic, CI run de1d1d1 |
+| logic_route | 0 violations | 0 DRC markers, 0 opens, 0 antenna violations | routed logic, CI run de1d1d1 |
+| dc_hold | at most 50 mV | 0.26 mV (ff); 0.003 (tt, ss) | extracted, CI run de1d1d1 |
+| dc_ref_clamped | at most 50 mV | 0.013 mV (ff) | extracted, CI run de1d1d1 |
+| dc_meas_time | at most 1.5 us | 0.628 us (ss, 105 C, 1.71 V) | extracted, CI run de1d1d1 |
+| dc_resolution | at least 4 counts | 7 counts (ss, 0.1 % shift); 8 (tt), 10 (ff) | extracted, CI run de1d1d1 |
+| powerdown (stretch) | at most 10 uA | 1.48 uA (ff, 105 C, 1.89 V) | extracted, CI run de1d1d1 |
+| repeatability (stretch) | at most 1 count | **missed**: 1.47 counts (ss), 1.38 (ff), 1.32 (tt); estimate from .noise | extracted, CI run de1d1d1 |
+| core alone, ref_floor | at least 200 MHz | 230.6 MHz (ss); 300.1 (tt), 367.0 (ff) | extracted, `signoff/lipod_core.toml`, CI run de1d1d1 |
+| core alone, pulling | at most 100 ppm | 18.6 ppm (ff); 18.1 (tt), 16.8 (ss) | extracted, `signoff/lipod_core.toml`, CI run de1d1d1 |
+| core alone, ring_coupling | at most 0.01 fF | 0 fF | extracted, `signoff/lipod_core.toml`, CI run de1d1d1 |
+| core DRC, LVS and LEF | zero errors, match | DRC clean in KLayout and Magic, LVS matched (463 devices), LEF true of the layout | `signoff/lipod_core.toml`, CI run de1d1d1 |
+| detector alone, clock_to_output | at most 830 ps | 725 ps (ss, clk to edge; 582 ps to beat) | extracted, `signoff/lipod_beat.toml`, CI run de1d1d1 |
+| detector DRC, LVS and LEF | zero errors, match | DRC clean in KLayout and Magic, LVS matched (72 devices), LEF true of the layout | `signoff/lipod_beat.toml`, CI run de1d1d1 |
 
-The routed count logic has 164 standard cells (fill and tap cells left
-out), 2103 um2 of cell area in a 4817 um2 core. Its slack at each pairing
+The routed count logic has 187 standard cells (fill and tap cells left
+out), 2238 um2 of cell area in a 4880 um2 core. Its slack at each pairing
 of `spice/lipod_timing.spice`, with a 5 % derate and the detector's delays
-from its extracted netlist, is listed in the following table (CI run d5fcca6).
+from its extracted netlist, is listed in the following table (CI run de1d1d1).
 
 | Pairing | Liberty | Period | Setup slack | Hold slack | Pulse-width slack |
 |---------|---------|--------|-------------|------------|-------------------|
-| ss | sky130_fd_sc_hd__ss_n40C_1v60 | 2.70 ns | 0.132 ns | 0.238 ns | 0.529 ns |
-| ff | sky130_fd_sc_hd__ff_n40C_1v65 | 2.15 ns | 0.364 ns | 0.155 ns | 0.845 ns |
+| ss | sky130_fd_sc_hd__ss_n40C_1v60 | 2.70 ns | 0.069 ns | 0.067 ns | 0.121 ns |
+| ff | sky130_fd_sc_hd__ff_n40C_1v65 | 2.15 ns | 0.512 ns | 0.117 ns | 0.552 ns |
 
 In DC stress the stress ring draws 1.57 uA from vstress at ff (1.89 V,
 105 C, vstress 1.71 V), and the NAND's stack node floats at 1.23 to
-1.35 V, about 0.6 V below the stress rail (CI run d5fcca6, printed and not held).
+1.35 V, about 0.6 V below the stress rail (CI run de1d1d1, printed and not held).
 The trim bank gives 0.109 to 0.111 % a code at tt, 0.102 to 0.104 % at ss
 and 0.116 to 0.118 % at ff over the CI samples, a range of at least
 3.149 % (ss). The 30 mismatch samples at ss and at ff, run once outside
@@ -337,42 +337,48 @@ the Tcl tests (tcltest), the count logic's testbench in Icarus, and
 `make datasheet RUN=build/signoff/lipod LABEL="..."` then makes the
 datasheet's tables and plots from that run (gnuplot from Debian).
 
-The clean-clone CI run d5fcca6 took 2152 s of wall time on 8 cores, alone
-on the machine, against the 30 minutes aimed at (CI run 534cfe4, before
-the DC stress mode, took 1842 s). The whole circuit's configuration runs
-at `-j 8` beside the two drawn blocks' configurations at `-j 3`, so every
-core stays busy until the end. Its rows took 1760 s and its four faults
-279 s, and the core alone ended within the rows' time.
+The clean-clone CI run de1d1d1 took 3690 s of wall time on 8 cores, alone
+on the machine (CI run d5fcca6, before the power bench ran the routed
+logic, took 2152 s). The whole circuit's configuration runs at `-j 8`
+beside the two drawn blocks' configurations at `-j 3`. Its rows took
+2922 s and its four faults 671 s, and the core alone ended within the
+rows' time. The power bench's run with the routed count logic on
+transistors is one job of 1627 CPU seconds, and it ran last, alone for
+about the final 20 minutes of the rows.
 
 Every transistor bench prints its own CPU time as the figure `cpu_s`: the
 CPU seconds of the bench process and of every child it waited for, read
 from `/proc` because ngspice's `rusage` on these machines prints elapsed
 time under its CPU keywords. `make cpu RUN=build/signoff/lipod` sums them
 per bench and corner from a run's folder. The CPU seconds of each bench of
-`signoff/lipod.toml` in CI run d5fcca6 are listed in the following table.
+`signoff/lipod.toml` in CI run de1d1d1 are listed in the following table.
 The logic and flow benches run no transistors and are not timed.
 
 | Bench | Runs | tt | ss | ff | CPU s |
 |-------|------|----|----|----|-------|
-| shift | 9 | 1310 | 1398 | 1199 | 3907 |
-| trim | 30 | 670 | 605 | 640 | 1915 |
-| zero_shift | 12 | 313 | 322 | 404 | 1040 |
-| dc_shift | 3 | 312 | 344 | 310 | 966 |
-| function | 3 | 319 | 342 | 272 | 932 |
-| model | 3 | 346 | 281 | 305 | 931 |
-| ring | 12 | | 302 | 207 | 509 |
-| meas_time | 2 | | 449 | | 449 |
-| dc_meas_time | 2 | | 426 | | 426 |
-| power | 1 | 222 | | | 222 |
-| jitter | 3 | 74 | 59 | 80 | 213 |
-| dc_hold | 3 | 17 | 24 | 17 | 59 |
-| powerdown | 1 | | | 34 | 34 |
-| Total | 84 | 3584 | 4551 | 3469 | 11605 |
+| shift | 9 | 1458 | 1572 | 1306 | 4336 |
+| trim | 30 | 787 | 730 | 832 | 2350 |
+| power | 1 | 1627 | | | 1627 |
+| dc_shift | 3 | 389 | 426 | 365 | 1179 |
+| model | 3 | 410 | 376 | 378 | 1163 |
+| zero_shift | 12 | 339 | 345 | 386 | 1070 |
+| function | 3 | 299 | 365 | 287 | 951 |
+| dc_meas_time | 2 | | 565 | | 565 |
+| meas_time | 2 | | 526 | | 526 |
+| ring | 12 | | 331 | 176 | 507 |
+| jitter | 3 | 89 | 79 | 105 | 272 |
+| dc_hold | 3 | 22 | 21 | 22 | 65 |
+| powerdown | 1 | | | 48 | 48 |
+| Total | 84 | 5419 | 5335 | 3904 | 14658 |
 
 The nine shift runs carry a third of it. Every bench finds its own trim
 code, so the run makes about 68 trim searches, 30 of them on the trim row.
-The DC stress mode added 1451 CPU seconds. The search's simulated time
-has not been cut yet (codes 0 and 31 in one transient, for example).
+The DC stress benches take 1809 CPU seconds, and the power bench 1627,
+most of it in its run with the routed logic. The benches whose circuits
+did not change took 0 to 40 % more CPU seconds than in CI run d5fcca6
+(shift 4336 against 3907), so the machine's speed varies by about that
+much between runs. The search's simulated time has not been cut yet
+(codes 0 and 31 in one transient, for example).
 
 ## 7. Verification
 
@@ -481,7 +487,7 @@ are in `doc/mismatch.rst`. The design review of the plan is kept in
 
 Items not met are listed in `signoff/pending`, which CI prints. Only the
 stretch row `repeatability` stands there, missed after three recorded
-attempts, at 1.32 to 1.47 counts in CI run d5fcca6, an estimate from
+attempts, at 1.32 to 1.47 counts in CI run de1d1d1, an estimate from
 .noise by `tcl/bench/jitter.tcl`
 (`doc/failures/ring_flicker_repeatability.rst`). Meeting it at N = 110
 would need about 2.3 times the ring power, beyond the power row.
