@@ -256,7 +256,7 @@ does not have. Stretch rows are reported and gate nothing.
 
 The row ``power`` is averaged from 25 ns after meas rises to done, with
 the reference ring trimmed and clocking the count logic. In CI run de1d1d1
-it is 1.982 mW at tt, of which both rings, their headers and the detector
+it is 1.982 mW at tt, of which the analog blocks on vdd and vstress
 take 1.600 mW and the count logic 0.382 mW. The logic's input cells are on
 a supply of their own and are left out.
 
