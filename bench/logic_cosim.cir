@@ -1,8 +1,9 @@
 * ----------------------------------------------------------------------------
 * logic_cosim.cir : the count logic in d_cosim, for whole.cir
 * ----------------------------------------------------------------------------
-* The RTL runs in d_cosim and draws no supply current. The bridges stand for the input pins of the logic; their delay is the
-* clock tree's insertion delay on the clock and a gate delay elsewhere.
+* The RTL runs in d_cosim and draws no supply current. The bridges stand
+* for the input pins of the logic; their delay is the clock tree's
+* insertion delay on the clock and a gate delay elsewhere.
 .model clock_pin adc_bridge(in_low={0.45*vdd} in_high={0.55*vdd} rise_delay=300p fall_delay=300p)
 .model logic_pin adc_bridge(in_low={0.45*vdd} in_high={0.55*vdd} rise_delay=60p fall_delay=60p)
 .model logic_out dac_bridge(out_low=0 out_high={vdd} t_rise=80p t_fall=80p)
